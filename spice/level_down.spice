@@ -1,0 +1,13 @@
+.subckt level_down vdd vddd vss in out
+
+* INVERTER ON VDD
+XMP1 inb in vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMN1 inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* INVERTER ON VDDD
+* its gates take the full VDD swing, which thick oxide tolerates
+XMP2 out inb vddd vddd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XMN2 out inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+XCW0 out vss cparasitic c=5f
+.ends
