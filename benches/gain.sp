@@ -1,0 +1,129 @@
+Gain stage: gain at 71 MHz and -3 dB bandwidth from the source, every code
+.include ../spice/input_bias.spice
+.include ../spice/pga_core.spice
+
+.param k=0 d0=0 d1=0 d2=0
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddi vddi 0 {vdd}
+Ven en 0 {vdd}
+Ibias1 0 ibi 10u
+Ibias2 0 ibp 10u
+
+* SOURCE, 500 OHM A SIDE
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac 0.5 180
+Rsp sp inp 500
+Rsn sn inn 500
+
+* DEVICE UNDER TEST
+Xin vddi 0 inp inn gp gn ibi en input_bias
+Cdp gp 0 150f $ detector input
+Cdn gn 0 150f
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Clp outp 0 150f
+Cln outn 0 150f
+
+* GAIN CODE
+Vsd0 sd0 0 {d0*vdd}
+Vsd1 sd1 0 {d1*vdd}
+Vsd2 sd2 0 {d2*vdd}
+Vsk sk 0 {k*vdd}
+Vskb skb 0 {(1-k)*vdd}
+
+.control
+save v(outp) v(outn) i(vdd) i(vddi)
+op
+let pga = -i(vdd)*1e3
+let replica = -i(vddi)*1e6
+echo "pga_core_ma = $&pga"
+echo "input_bias_ua = $&replica"
+
+setplot const
+let gain = vector(8)
+let band = vector(8)
+
+* CODE LOOP
+* Code n is n times 3 dB: k is its low bit and the thermometer count of d is n/2.
+let code = 0
+while code < 8
+  let kbit = code - 2*floor(code/2)
+  let level = floor(code/2)
+  alterparam k = $&kbit
+  alterparam d0 = 0
+  alterparam d1 = 0
+  alterparam d2 = 0
+  if level > 0
+    alterparam d0 = 1
+  end
+  if level > 1
+    alterparam d1 = 1
+  end
+  if level > 2
+    alterparam d2 = 1
+  end
+  reset
+  ac dec 50 1Meg 3G
+  let gdb = db(v(outp)-v(outn))
+  meas ac g71 find gdb at=71e6
+  let lim = g71 - 3
+  meas ac f3 when gdb=lim cross=last
+  let gain[code] = g71
+  let band[code] = f3/1e6
+  let code = code + 1
+end
+
+* STEPS
+let stepmin = 100
+let stepmax = -100
+let n = 1
+while n < 8
+  let step = gain[n] - gain[n-1]
+  if step < stepmin
+    let stepmin = step
+  end
+  if step > stepmax
+    let stepmax = step
+  end
+  let n = n + 1
+end
+let bwmin = vecmin(band)
+
+let g = gain[0]
+echo "code0_db = $&g"
+let g = gain[1]
+echo "code1_db = $&g"
+let g = gain[2]
+echo "code2_db = $&g"
+let g = gain[3]
+echo "code3_db = $&g"
+let g = gain[4]
+echo "code4_db = $&g"
+let g = gain[5]
+echo "code5_db = $&g"
+let g = gain[6]
+echo "code6_db = $&g"
+let g = gain[7]
+echo "code7_db = $&g"
+let b = band[0]
+echo "code0_bw_mhz = $&b"
+let b = band[1]
+echo "code1_bw_mhz = $&b"
+let b = band[2]
+echo "code2_bw_mhz = $&b"
+let b = band[3]
+echo "code3_bw_mhz = $&b"
+let b = band[4]
+echo "code4_bw_mhz = $&b"
+let b = band[5]
+echo "code5_bw_mhz = $&b"
+let b = band[6]
+echo "code6_bw_mhz = $&b"
+let b = band[7]
+echo "code7_bw_mhz = $&b"
+echo "step_min_db = $&stepmin"
+echo "step_max_db = $&stepmax"
+echo "bw_min_mhz = $&bwmin"
+.endc
+.end

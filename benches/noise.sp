@@ -1,0 +1,85 @@
+Gain stage: input-referred noise at 71 MHz, every code
+.include ../spice/input_bias.spice
+.include ../spice/pga_core.spice
+
+.param k=1 d0=1 d1=1 d2=1
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddi vddi 0 {vdd}
+Ven en 0 {vdd}
+Ibias1 0 ibi 10u
+Ibias2 0 ibp 10u
+
+* SOURCE
+* The source resistors keep their impedance but not their noise, so the result
+* is the macro's own noise referred to the differential EMF.
+Vin vin 0 dc 0 ac 1
+Esp sp 0 vin 0 0.5
+Esn sn 0 vin 0 -0.5
+Rsp sp inp 500 noisy=0
+Rsn sn inn 500 noisy=0
+
+* DEVICE UNDER TEST
+Xin vddi 0 inp inn gp gn ibi en input_bias
+Cdp gp 0 150f $ detector input
+Cdn gn 0 150f
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Clp outp 0 150f
+Cln outn 0 150f
+
+* GAIN CODE
+Vsd0 sd0 0 {d0*vdd}
+Vsd1 sd1 0 {d1*vdd}
+Vsd2 sd2 0 {d2*vdd}
+Vsk sk 0 {k*vdd}
+Vskb skb 0 {(1-k)*vdd}
+
+.control
+setplot const
+let density = vector(8)
+
+* CODE LOOP, 21 DB CODE LAST
+let code = 0
+while code < 8
+  let kbit = code - 2*floor(code/2)
+  let level = floor(code/2)
+  alterparam k = $&kbit
+  alterparam d0 = 0
+  alterparam d1 = 0
+  alterparam d2 = 0
+  if level > 0
+    alterparam d0 = 1
+  end
+  if level > 1
+    alterparam d1 = 1
+  end
+  if level > 2
+    alterparam d2 = 1
+  end
+  reset
+  noise v(outp,outn) vin lin 3 70e6 72e6
+  setplot previous
+  let density[code] = inoise_spectrum[1]*1e9
+  let code = code + 1
+end
+
+let v = density[0]
+echo "code0_nv = $&v"
+let v = density[1]
+echo "code1_nv = $&v"
+let v = density[2]
+echo "code2_nv = $&v"
+let v = density[3]
+echo "code3_nv = $&v"
+let v = density[4]
+echo "code4_nv = $&v"
+let v = density[5]
+echo "code5_nv = $&v"
+let v = density[6]
+echo "code6_nv = $&v"
+let v = density[7]
+echo "code7_nv = $&v"
+echo "input_nv = $&v"
+.endc
+.end

@@ -1,0 +1,119 @@
+.subckt detector_rectifier vdd vss in out vref vbp vbpc nbias
+
+* ERROR AMPLIFIER
+XPT tail vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 20 uA
+XQ1 gp in tail tail sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XQ2 q vref tail tail sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XQ3 q q vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQ4 gp q vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CLASS-AB STACK
+* Dn and Dp copy the followers, so the stack sets their standing current to the
+* stack current. It is kept near 0.25 uA because whatever flows in both
+* followers at a zero crossing adds to the rectified mean.
+XPS gn vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNS gp nbias vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDN gn gn mid vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDP gp gp mid mid sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCS gn gp cap_cmim w=11.5u l=11.5u
+
+* FOLLOWERS
+XMN o gn in vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP vss gp in in sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* OUTPUT MIRROR
+XO1 o o vdd vdd sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XO2 oc o vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ half of the follower current
+XO2C out vbpc oc vdd sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* WIRE LOADS
+XCW1 in vss cparasitic c=10f
+XCW2 gp vss cparasitic c=10f
+XCW3 o vss cparasitic c=10f
+
+.ends detector_rectifier
+
+.subckt detector vdd vss gp gn vhold clear ibias en
+
+* POWER-DOWN
+XPI enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI enb en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZ0 ibias enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPZ1 vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPZ2 vbpc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZ3 zp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZ4 zn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIAS
+XMB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA reference
+XMB1 vbp ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB0 vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA a PMOS unit
+XMB2 vbpc ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC1 pc pc vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPC2 vbpc vbpc pc pc sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ two Vsg below vdd
+
+* RECTIFIER REFERENCE
+XPR vref vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XRR vref nr vss rppd w=0.5u l=87.4u b=0
+XPD vss vss nr nr sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XCR vref vss cap_cmim w=25.8u l=25.8u
+
+* FVF, PLUS SIDE
+XIBP yp vbp vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ Ib plus the level shift, 125 uA
+XM1P yp gp xp vss sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ gain stage M1 density
+XM2P xp zp vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ room for the 200 uA peak
+XRLP yp zp vss rppd w=1u l=154.6u b=0
+XCLP yp zp cap_cmim w=25.8u l=25.8u
+XMLP zp ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* FVF, MINUS SIDE
+XIBN yn vbp vdd vdd sg13_hv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XM1N yn gn xn vss sg13_hv_nmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+XM2N xn zn vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XRLN yn zn vss rppd w=1u l=154.6u b=0
+XCLN yn zn cap_cmim w=25.8u l=25.8u
+XMLN zn ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* LEVEL SHIFT
+* SIGNAL COPY, PLUS SIDE
+XM3P cp zp vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMCP dp vref cp vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XPLP dp vbp vdd vdd sg13_hv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+XRDP dp vref vss rppd w=0.5u l=194.5u b=0
+XCCP dp ap cap_cmim w=36.5u l=36.5u
+XRP vdd vss ap hold vref vbp vbpc ibias detector_rectifier
+
+* SIGNAL COPY, MINUS SIDE
+XM3N cn zn vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMCN dn vref cn vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XPLN dn vbp vdd vdd sg13_hv_pmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u
+XRDN dn vref vss rppd w=0.5u l=194.5u b=0
+XCCN dn an cap_cmim w=36.5u l=36.5u
+XRN vdd vss an hold vref vbp vbpc ibias detector_rectifier
+
+* DEGENERATION
+XRGA xp xm vss rppd w=4u l=14.50u b=0
+XRGB xm xn vss rppd w=4u l=14.50u b=0
+
+* HOLD AND RIPPLE FILTER
+XRH hold vss vss rppd w=1u l=132.6u b=0
+XCH hold vss cap_cmim w=31.8u l=31.8u
+XMCL hold clear vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRF1 hold filt vss rppd w=1u l=38.6u b=0
+XCF1 filt vss cap_cmim w=18.3u l=18.3u
+XRF2 filt vhold vss rppd w=1u l=38.6u b=0
+XCF2 vhold vss cap_cmim w=13.2u l=13.2u
+
+* WIRE LOADS
+XCW1 xp vss cparasitic c=20f
+XCW2 xn vss cparasitic c=20f
+XCW3 yp vss cparasitic c=20f
+XCW4 yn vss cparasitic c=20f
+XCW5 zp vss cparasitic c=20f
+XCW6 zn vss cparasitic c=20f
+XCW7 dp vss cparasitic c=20f
+XCW8 dn vss cparasitic c=20f
+XCW9 hold vss cparasitic c=20f
+XCW10 vhold vss cparasitic c=20f
+
+.ends detector
