@@ -1,10 +1,10 @@
-bias lines and power-down
+bias lines, power-down and start-up
 .include ../spice/bias.spice
 Vdd vdd 0 {vdd}
 Ien 0 iref_pin 20u
 Rref iref_pin iref 1k
-Ven en 0 {vdd}
-Venb enb 0 0
+Ven en 0 pwl(0 0 200n 0 201n {vdd})
+Venb enb 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 Xbias vdd 0 iref en enb o0 o1 o2 o3 o4 o5 o6 bias
 V0 o0 0 0.8
 V1 o1 0 1.2
@@ -13,21 +13,29 @@ V3 o3 0 0.8
 V4 o4 0 0.8
 V5 o5 0 0.8
 V6 o6 0 0.8
+
 .control
-op
-let i_low = i(v0)*1e6
-let i_high = i(v2)*1e6
-let i_vdd = -i(vdd)*1e6
-let v_iref = v(iref)
-echo "i_out_08_ua = $&i_low"
-echo "i_out_22_ua = $&i_high"
-echo "i_vdd_ua = $&i_vdd"
+save vdd#branch v0#branch v2#branch iref xbias.vbnc
+tran 1n 1.2u 0 2n
+
+* POWER-DOWN, THEN START-UP FROM IT
+meas tran i_pd avg vdd#branch from=100n to=200n
+meas tran i_low avg v0#branch from=1.0u to=1.2u
+meas tran i_high avg v2#branch from=1.0u to=1.2u
+meas tran i_vdd avg vdd#branch from=1.0u to=1.2u
+meas tran v_iref avg v(iref) from=1.0u to=1.2u
+let target = 0.9*i_low
+meas tran t_up when v0#branch=$&target rise=1 from=200n
+let i_pd_ua = abs(i_pd)*1e6
+let i_out_08_ua = i_low*1e6
+let i_out_22_ua = i_high*1e6
+let i_vdd_ua = -i_vdd*1e6
+let startup_ns = (t_up - 200n)*1e9
+echo "i_pd_ua = $&i_pd_ua"
+echo "i_out_08_ua = $&i_out_08_ua"
+echo "i_out_22_ua = $&i_out_22_ua"
+echo "i_vdd_ua = $&i_vdd_ua"
 echo "v_iref = $&v_iref"
-print v(xbias.vbp) v(xbias.vbpc) v(xbias.vbnc) v(xbias.c0) v(xbias.n1) -i(v1)
-alter ven dc=0
-alter venb dc={vdd}
-op
-let i_pd = -i(vdd)*1e6
-echo "i_pd_ua = $&i_pd"
+echo "startup_ns = $&startup_ns"
 .endc
 .end

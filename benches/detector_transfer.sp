@@ -39,6 +39,8 @@ save vhold amp i(vdd) gp gn xdut.hold xdut.xp xdut.xn xdut.yp xdut.zp xdut.dp xd
 + @n.xdut.xm3p.nsg13_hv_nmos[ids] @n.xdut.xrp.xmn.nsg13_hv_nmos[ids]
 + @n.xdut.xrn.xmn.nsg13_hv_nmos[ids] @n.xdut.xrp.xdn.nsg13_hv_nmos[ids]
 tran 20p 4.3u 0 20p
+let vg = v(gp) - v(gn)
+let vx = v(xdut.xp) - v(xdut.xn)
 
 * OPERATING POINT
 let x_dc = v(xdut.xp)[0]
@@ -71,8 +73,8 @@ foreach t_at 0.8u 1.8u 4.3u
   meas tran vlev avg vhold from=$&t0 to=$&t1
   meas tran alev avg v(amp) from=$&t0 to=$&t1
   meas tran rip pp vhold from=$&t2 to=$&t1
-  meas tran gpp pp v(gp,gn) from=$&t2 to=$&t1
-  meas tran xpp pp v(xdut.xp,xdut.xn) from=$&t2 to=$&t1
+  meas tran gpp pp vg from=$&t2 to=$&t1
+  meas tran xpp pp vx from=$&t2 to=$&t1
   meas tran i3pp pp @n.xdut.xm3p.nsg13_hv_nmos[ids] from=$&t2 to=$&t1
   meas tran inp avg @n.xdut.xrp.xmn.nsg13_hv_nmos[ids] from=$&t0 to=$&t1
   meas tran inn avg @n.xdut.xrn.xmn.nsg13_hv_nmos[ids] from=$&t0 to=$&t1

@@ -33,6 +33,12 @@ XMO5C o5 vbpc c5 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5
 XMO6 c6 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 XMO6C o6 vbpc c6 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 
+* START-UP
+* The cascode gate vbnc is made from the PMOS line, which only conducts once
+* the NMOS cascode does, so the loop also rests at zero current after
+* power-down. A weak source kicks vbnc while enabled.
+XMSU vbnc enb vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 uA
+
 * POWER-DOWN
 * NMOS lines and IREF to VSS, PMOS lines to VDD
 XMS0 iref enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u

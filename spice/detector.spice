@@ -74,7 +74,6 @@ XRLN yn zn vss rppd w=1u l=154.6u b=0
 XCLN yn zn cap_cmim w=25.8u l=25.8u
 XMLN zn ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* LEVEL SHIFT
 * SIGNAL COPY, PLUS SIDE
 XM3P cp zp vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 XMCP dp vref cp vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
