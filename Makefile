@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test test-rtl signoff demo clean
+.PHONY: all rtl test test-rtl signoff demo blocks clean
 
 all: rtl
 
@@ -33,6 +33,15 @@ test: rtl test-rtl
 
 demo: rtl
 	$(SIGNOFF) sim signoff/mintide.toml step_up --corner typical
+
+# Block benches with no row of their own, at typical unless CORNER is given
+BLOCK_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_transfer
+CORNER ?= typical
+
+blocks: rtl
+	for bench in $(BLOCK_BENCHES); do \
+		$(SIGNOFF) sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -34,17 +34,18 @@ foreach t_end 1.899u 2.799u 3.699u
   end
 
 * GAIN CHANGES AFTER SETTLING
+* Window sums rather than meas, because a quiet logic pin gives an exact zero.
+  let inside = (time ge $&t_start) * (time le $t_end)
+  let bits = 0
   foreach pin gain3 gain2 gain1 gain0
-    meas tran swing pp v($pin) from=$&t_start to=$t_end
-    if swing > logic_half
+    let pin_high = vecmax(v($pin)*inside)
+    let pin_low = vecmin(v($pin) + (1 - inside)*10)
+    if pin_high - pin_low > logic_half
       let changes = changes + 1
     end
+    let bits = 2*bits + (pin_low > logic_half)
   end
-  meas tran code3 avg v(gain3) from=$&t_start to=$t_end
-  meas tran code2 avg v(gain2) from=$&t_start to=$t_end
-  meas tran code1 avg v(gain1) from=$&t_start to=$t_end
-  meas tran code0 avg v(gain0) from=$&t_start to=$t_end
-  echo "level ending $t_end: gain pins $&code3 $&code2 $&code1 $&code0 V"
+  echo "level ending $t_end: settled code $&bits"
 end
 echo "vpp_min = $&vpp_min"
 echo "vpp_max = $&vpp_max"

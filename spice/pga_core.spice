@@ -103,7 +103,8 @@ XRMN outn cms vss rppd w=1u l=96u b=0
 XRR1 vdd cmref vss rppd w=0.5u l=144.1u b=0 $ 0.75 VDD from four equal units
 XRR2 cmref rr1 vss rppd w=0.5u l=144.1u b=0
 XRR3 rr1 rr2 vss rppd w=0.5u l=144.1u b=0
-XRR4 rr2 vss vss rppd w=0.5u l=144.1u b=0
+XRR4 rr2 rr3 vss rppd w=0.5u l=144.1u b=0
+XMRS rr3 en vss vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ off in power-down; 0.1% of the divider
 XCR cmref vss cap_cmim w=18.3u l=18.3u
 
 XME1 oa cms tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
