@@ -49,7 +49,7 @@ foreach t_end 1.899u 2.799u 3.699u 4.599u 5.499u 6.399u 7.299u 8.199u 9.099u 9.9
     if pin_high - pin_low > logic_half
       let changes = changes + 1
     end
-    let bits = 2*bits + (pin_low > logic_half)
+    let bits = 2*bits + (pin_low gt logic_half)
   end
   echo "level ending $t_end: settled code $&bits"
 end

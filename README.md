@@ -1,0 +1,100 @@
+# Mintide
+
+Mintide is a feedforward automatic gain control macro for the 71 MHz IF strip
+of a duty-cycled sensor-node receiver on IHP SG13G2. It holds a 0.4 Vpp
+differential output for inputs from 36 to 400 mVpp, in 3 dB gain steps from
+0 to 21 dB. A level detector on the input sets the gain code directly, so
+there is no loop around the gain and the code settles as fast as the detector
+and the code register. The analog blocks use sg13_hv MOS, rppd resistors and
+cap_cmim only, and run from 3.0 to 3.6 V over -40 to 125 C. A small
+SystemVerilog sequencer on the 1.2 V logic supply handles wake-up and the code
+register.
+
+The architecture follows Alegre, Calvo and Celma, "A Low-Voltage
+High-Performance CMOS Feedforward AGC Circuit for Wideband Wireless Receivers"
+(ETRI Journal, 2008, Section II), moved to 3.3 V thick-oxide devices with AC-coupled inputs, a common-mode loop, a clocked wake-up and a
+power-down.
+
+```
+ INP/INN -- Cc --+---- pga: FVF pair -- degeneration -- mirror 5:5 or 7:5 -- RL --+-- OUTP/OUTN
+                 |                        ^ d2 d1 d0                ^ k     CMFB -+
+          input_bias (replica)           |                         |
+                 +-- detector: FVF pair -- rectifier -- Chold || Rhold -- filter -- vhold
+                                                                            |
+ VREF -- ladder (7 taps) ---------------- comparators h0 h1 h2, h3 via ref_mux
+                                                                            | level_down
+ CLK PD FREEZE -- sequencer (VDDD): wake-up count, code register -- GAIN[3:0] -- level_up
+ IREF -- bias (cascode distribution, power-down switches)
+```
+
+## Tools
+
+The project needs these on the machine:
+
+- ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
+  `$PDK_ROOT/ihp-sg13g2`
+- Icarus Verilog (iverilog, vvp), for the sequencer in the whole-circuit
+  benches through d_cosim and for its testbench
+- GNU make
+- `signoff`, the project's sign-off command, which runs every bench at its
+  corners and holds each figure to the specification. Its last line is the
+  verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+  failure is on the pending list, signoff/pending.
+
+`.ci/run` installs the Debian packages that are missing and stops if the kit
+or `signoff` is not there.
+
+## Use
+
+```
+make demo    # the 21 dB upward step at the typical corner, with its figures
+make test    # sequencer testbench, then signoff run on signoff/mintide.toml, then the open items
+```
+
+`make blocks` runs the block benches that have no row of their own (bias
+start-up, level shifters, ladder taps, comparator trip points, reference
+multiplexer, detector transfer) at the typical corner, or at `CORNER=...`.
+
+## Ports
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | sequencer and the low side of the level shifters |
+| VSS | ground | 0 | common ground and substrate |
+| INP, INN | input | AC-coupled | 36 to 400 mVpp differential, from 500 ohm per side |
+| OUTP, OUTN | output | common mode 0.75 VDD | 0.4 Vpp differential into 150 fF per side |
+| IREF | input | about 0.9 V | bench current, 20 uA into the pin |
+| VREF | input | 1.2 V | bench reference voltage, 100 ohm source |
+| CLK | input | VDDD | bench clock, 32 MHz |
+| PD | input | VDDD | power-down, high = off, asynchronous |
+| FREEZE | input | VDDD | high holds the present gain code, synchronous to CLK |
+| READY | output | VDDD | high once the output is valid |
+| GAIN[3:0] | output | VDDD | applied code {k, d2, d1, d0}, reset code 0000 (0 dB) |
+
+PD is the only reset of the sequencer. PD must be high while VDD and VDDD
+rise, and must stay high for at least two CLK periods after both supplies are
+within range. A receiver that wants the macro on at once still pulses PD this
+way at power-up.
+
+## Gain codes
+
+| input (dB below 400 mVpp) | above -1.5 | -1.5 to -4.5 | -4.5 to -7.5 | -7.5 to -10.5 | -10.5 to -13.5 | -13.5 to -16.5 | -16.5 to -19.5 | below -19.5 |
+|---|---|---|---|---|---|---|---|---|
+| gain (dB) | 0 | 3 | 6 | 9 | 12 | 15 | 18 | 21 |
+| GAIN {k,d2,d1,d0} | 0000 | 1000 | 0001 | 1001 | 0011 | 1011 | 0111 | 1111 |
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file, hand-written subcircuits; pga and mintide are the parents |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks, and benches/blocks.toml for the block benches |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | the sequencer testbench |
+| doc/ | the design review table and the design notes |
