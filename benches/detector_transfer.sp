@@ -1,18 +1,21 @@
 detector transfer, ripple and step response at 71 MHz
+.include ../spice/input_bias.spice
 .include ../spice/detector.spice
-.param amp_low=36m amp_mid=142m amp_high=400m vcmi=1.245
+.param amp_low=36m amp_mid=142m amp_high=400m
 .param t_up=0.8u t_down=1.8u t_mid=3.3u t_end=4.3u
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-* ibias has a supply of its own, so the block's current excludes it
+* the bench currents and the input bias have supplies of their own, so the
+* block's current excludes them
 Vbench vbench 0 {vdd}
 Ibias vbench ibias 10u
+Vddi vddi 0 {vdd}
+Ibiasin 0 ibi 10u
 Ven en 0 {vdd}
 Vclear clear 0 0
-Vcmi vcmi 0 {vcmi}
 
-* INPUT, 500 OHM PER SIDE, THEN THE INPUT COUPLING
+* INPUT, 500 OHM PER SIDE, THEN THE INPUT COUPLING AND ITS REPLICA BIAS
 * 36 mVpp, then 400, 36 and 142 mVpp (differential source EMF)
 Vamp amp 0 pwl(0 {amp_low} {t_up} {amp_low} {t_up+1n} {amp_high}
 + {t_down} {amp_high} {t_down+1n} {amp_low} {t_mid} {amp_low} {t_mid+1n} {amp_mid})
@@ -20,10 +23,7 @@ Bsrcp srcp 0 V={vdd/2 + v(amp)/4*sin(2*pi*71e6*time)}
 Bsrcn srcn 0 V={vdd/2 - v(amp)/4*sin(2*pi*71e6*time)}
 Rsp srcp inp 500
 Rsn srcn inn 500
-XCCP gp inp cap_cmim w=51.6u l=51.6u
-XCCN gn inn cap_cmim w=51.6u l=51.6u
-XRGP gp vcmi 0 rppd w=1u l=76.8u b=0
-XRGN gn vcmi 0 rppd w=1u l=76.8u b=0
+Xin vddi 0 inp inn gp gn ibi en input_bias
 * gain stage gates on the same nets, estimated
 Cpgap gp 0 100f
 Cpgan gn 0 100f
@@ -34,7 +34,7 @@ Ccmp vhold 0 240f
 
 .control
 save vhold amp i(vdd) gp gn xdut.hold xdut.xp xdut.xn xdut.yp xdut.zp xdut.dp xdut.ap
-+ xdut.vref xdut.xrp.o xdut.xrp.gp xdut.xrp.gn
++ xdut.vref xdut.xrp.o xdut.xrp.gp xdut.xrp.gn xin.vcmi
 + @n.xdut.xm1p.nsg13_hv_nmos[vdss] @n.xdut.xm2p.nsg13_hv_nmos[vdss]
 + @n.xdut.xm3p.nsg13_hv_nmos[ids] @n.xdut.xrp.xmn.nsg13_hv_nmos[ids]
 + @n.xdut.xrn.xmn.nsg13_hv_nmos[ids] @n.xdut.xrp.xdn.nsg13_hv_nmos[ids]
@@ -49,6 +49,7 @@ let z_dc = v(xdut.zp)[0]
 let d_dc = v(xdut.dp)[0]
 let a_dc = v(xdut.ap)[0]
 let vref_dc = v(xdut.vref)[0]
+let vcmi_dc = v(xin.vcmi)[0]
 let i0_ua = @n.xdut.xrp.xdn.nsg13_hv_nmos[ids][0]*1e6
 echo "diag_i0_ua $&i0_ua"
 echo "x_dc = $&x_dc"
@@ -57,6 +58,7 @@ echo "z_dc = $&z_dc"
 echo "d_dc = $&d_dc"
 echo "a_dc = $&a_dc"
 echo "vref_dc = $&vref_dc"
+echo "vcmi_dc = $&vcmi_dc"
 
 * SETTLED LEVELS
 * Each level is averaged over ten periods at its end; ripple is the peak to

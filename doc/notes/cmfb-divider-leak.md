@@ -13,5 +13,7 @@ VSS, and nothing opened that path in power-down.
 An NMOS switch (10/0.5 um, gate on en) sits at the bottom of the divider. Its
 on-resistance is about 0.1% of the string, so the reference moves by less
 than 1 mV. In power-down every divider node is pulled to VDD through the
-string, so none floats. The power run at typical now gives 0.61 uA at 27 C and
-0.85 uA at 125 C (schematic, power bench at the typical corner).
+string, so none floats. The power run at typical then gave 0.61 uA at 27 C and
+0.85 uA at 125 C. The rest came from floating nodes in the detector (see the
+note on the detector's power-down nodes). With both fixes it gives 0.008 uA
+at 27 C and 0.030 uA at 125 C (schematic, power bench at the typical corner).
