@@ -1,14 +1,21 @@
-.subckt detector_rectifier vdd vss in out vref vbp vbpc nbias en enb
+.subckt detector_rectifier vdd vss in out vref vbp vbpc nbias en enb clearb
 
 * POWER-DOWN
-* Every node between two devices that power-down turns off is tied to a rail,
-* so the operating point in power-down is defined.
+* The nodes between devices that power-down turns off are tied to a rail, so
+* the operating point in power-down is defined. The class-AB gates gp and gn
+* are left to the stack, because its 0.05 uA needs microseconds to recharge
+* them from a rail after release.
 XZT tail enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XZP gp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XZN gn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XZM mid enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZI in enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZO oc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* STACK START-UP
+* Alone, the 0.05 uA stack takes several microseconds to charge XCS after
+* release, and the rectifier reads near zero at 36 mVpp until it has. While
+* hold_clear is high the stack runs at about 2 uA instead, so it starts above
+* its final voltage and settles from there with both followers conducting.
+XKA gk enb vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKB gn clearb gk vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ERROR AMPLIFIER
 * The tail has to slew gp across the followers' dead band at every zero
@@ -59,6 +66,8 @@ XPZ1 vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XPZ2 vbpc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZ3 zp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZ4 zn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCB clearb clear vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCB clearb clear vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZ5 vref enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZ6 xp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZ7 cp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -107,7 +116,7 @@ XPLP lp vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=22 as=17.92p ad=16.72p ps=105u pd
 XPKP dp vbpc lp vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XRDP dp vref vss rppd w=0.5u l=194.5u b=0
 XCCP dp ap cap_cmim w=36.5u l=36.5u
-XRP vdd vss ap hold vref vbp vbpc ibias en enb detector_rectifier
+XRP vdd vss ap hold vref vbp vbpc ibias en enb clearb detector_rectifier
 
 * SIGNAL COPY, MINUS SIDE
 XM3N cn zn vss vss sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
@@ -116,7 +125,7 @@ XPLN ln vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=22 as=17.92p ad=16.72p ps=105u pd
 XPKN dn vbpc ln vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XRDN dn vref vss rppd w=0.5u l=194.5u b=0
 XCCN dn an cap_cmim w=36.5u l=36.5u
-XRN vdd vss an hold vref vbp vbpc ibias en enb detector_rectifier
+XRN vdd vss an hold vref vbp vbpc ibias en enb clearb detector_rectifier
 
 * DEGENERATION
 XRGA xp xm vss rppd w=4u l=14.50u b=0

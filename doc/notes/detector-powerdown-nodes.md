@@ -20,4 +20,6 @@ nodes also leaked about 0.6 uA from VDD in power-down.
 
 Each of those nodes has a minimum-size switch to its off rail, on en or enb.
 The rectifier cell takes en and enb as ports for this. The switches add about
-1 fF to each node, which does not move the detector's figures.
+1 fF to each node, which does not move the detector's figures. The class-AB
+gates of the rectifiers are the exception, for the reason in the note on the
+detector's wake-up.
