@@ -2,20 +2,22 @@
 
 * POWER-DOWN
 * The nodes between devices that power-down turns off are tied to a rail, so
-* the operating point in power-down is defined. The class-AB gates gp and gn
-* are left to the stack, because its 0.05 uA needs microseconds to recharge
-* them from a rail after release.
+* the operating point in power-down is defined and no follower conducts.
 XZT tail enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZP gp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZN gn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZM mid enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZI in enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZO oc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * STACK START-UP
-* Alone, the 0.05 uA stack takes several microseconds to charge XCS after
-* release, and the rectifier reads near zero at 36 mVpp until it has. While
-* hold_clear is high the stack runs at about 2 uA instead, so it starts above
-* its final voltage and settles from there with both followers conducting.
-XKA gk enb vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XKB gn clearb gk vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Alone, the 0.05 uA stack takes several microseconds to charge gn and XCS
+* after release, and the rectifier reads near zero at 36 mVpp until it has.
+* While hold_clear is high the stack runs at about 5 uA instead, so it starts
+* above its final voltage and settles from there with both followers
+* conducting.
+XKA gk enb vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XKB gn clearb gk vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ERROR AMPLIFIER
 * The tail has to slew gp across the followers' dead band at every zero

@@ -1,0 +1,38 @@
+# Run times
+
+CI aims at 30 minutes for the whole sign-off. The figures below were measured
+on the 8-core machine that CI runs on, with one ngspice thread a run.
+
+## Benches at the typical corner
+
+CPU time of `signoff sim signoff/mintide.toml BENCH --corner typical`, one
+bench at a time, measured with /usr/bin/time (user seconds).
+
+| bench | runs at typical | CPU (min) | runs in the whole sign-off |
+|---|---|---|---|
+| step_up | 2 mismatch samples | 6.6 | 8 |
+| step_down | 2 mismatch samples | 9.5 | 8 |
+| levels | 1 | 14.8 | 1 |
+| levels_ends | 1 | 4.5 | 4 |
+| wake | 1 | 1.8 | 4 |
+| power | 2 (27 C and 125 C) | 3.7 | 5 |
+| im3 | 2 (0.2 and 0.4 Vpp) | 3.6 | 8 |
+| gain | 1 | 0.1 | 4 |
+| noise | 1 | 0.1 | 4 |
+| loops | 1 | 0.1 | 4 |
+
+The whole-circuit benches run the sequencer in Icarus through d_cosim and
+take most of the time. levels is the longest single run, so it bounds the
+wall time of the whole sign-off from below.
+
+## Whole sign-off
+
+`signoff run signoff/mintide.toml` took 22.9 min of wall time and 134 CPU
+minutes (time's real and user), for 50 simulations over the four corners.
+The run before the detector's wake-up fix took 26.1 min and 160 CPU minutes.
+The CI wall time of a whole `.ci/run` on a clean clone is printed at the end
+of its log, and is recorded in the table below.
+
+| run | wall (min) |
+|---|---|
+| .ci/run on a clean clone | CI_WALL |
