@@ -35,4 +35,4 @@ of its log, and is recorded in the table below.
 
 | run | wall (min) |
 |---|---|
-| .ci/run on a clean clone | CI_WALL |
+| .ci/run on a clean clone, 2026-12-23, whole sign-off OPEN | 22.8 |
