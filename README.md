@@ -12,8 +12,8 @@ register.
 
 The architecture follows Alegre, Calvo and Celma, "A Low-Voltage
 High-Performance CMOS Feedforward AGC Circuit for Wideband Wireless Receivers"
-(ETRI Journal, 2008, Section II), moved to 3.3 V thick-oxide devices with AC-coupled inputs, a common-mode loop, a clocked wake-up and a
-power-down.
+(ETRI Journal, 2008, Section II), moved to 3.3 V thick-oxide devices with
+AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 ```
  INP/INN -- Cc --+---- pga: FVF pair -- degeneration -- mirror 5:5 or 7:5 -- RL --+-- OUTP/OUTN
@@ -26,6 +26,61 @@ power-down.
  CLK PD FREEZE -- sequencer (VDDD): wake-up count, code register -- GAIN[3:0] -- level_up
  IREF -- bias (cascode distribution, power-down switches)
 ```
+
+## Results
+
+Every figure below is from the schematic, taken from the whole sign-off run
+(`signoff run signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a
+clean clone on 2026-12-23. The typical column is the typical corner, and
+the worst column is the worst over the corners that the row names (typical,
+slow_cold, slow_hot and fast_hot, with two mismatch samples each for the
+step rows).
+
+| row | limit | typical | worst | where |
+|---|---|---|---|---|
+| step_up_low (Vpp, 400 ns to 1 us after a 21 dB upward step) | at least 0.28 | 0.400 | 0.380 | fast_hot |
+| step_up_high (Vpp) | at most 0.56 | 0.404 | 0.414 | slow_cold |
+| step_down_low (Vpp, 2 to 2.5 us after a 21 dB downward step) | at least 0.28 | 0.396 | 0.352 | fast_hot |
+| step_down_high (Vpp) | at most 0.56 | 0.398 | 0.418 | slow_cold |
+| levels_low (Vpp, 36 to 400 mVpp every 1.5 dB) | at least 0.28 | 0.400 | | typical only |
+| levels_high (Vpp) | at most 0.56 | 0.481 | | typical only |
+| levels_ends_low (Vpp, 36, 142 and 400 mVpp) | at least 0.28 | 0.401 | 0.361 | fast_hot |
+| levels_ends_high (Vpp) | at most 0.56 | 0.406 | 0.428 | slow_cold |
+| gain_step_min (dB) | at least 2 | 2.92 | 2.80 | fast_hot |
+| gain_step_max (dB) | at most 4 | 3.13 | 3.28 | slow_cold |
+| bandwidth (MHz, lowest code) | at least 140 | 218 | 188 | slow_hot |
+| input_noise (nV/rtHz, 21 dB code) | at most 10 | 5.69 | 7.12 | slow_hot |
+| im3_code0 (dBc, 0.2 Vpp) | at most -60 | -76.2 | -72.8 | fast_hot |
+| im3_code7 (dBc, 0.2 Vpp) | at most -60 | -83.8 | -79.2 | fast_hot |
+| im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -63.9 | -60.8 | fast_hot |
+| im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -71.8 | -67.1 | fast_hot |
+| wake_ready (ns) | at most 1000 | 827 | 827 | slow_cold |
+| wake_common_mode (mV) | at most 20 | 2.4 | 5.1 | fast_hot |
+| wake_reset_code (1 = yes) | at least 1 | 1 | 1 | every corner |
+| active_power (mW, 3.3 V, 27 C) | at most 9 | 6.79 | | typical only |
+| power_down_current (uA, 125 C, stretch) | at most 1 | 0.031 | 0.067 | fast_hot |
+| cmfb_phase_margin (deg) | at least 45 | 81.1 | 79.2 | slow_cold |
+| fvf_phase_margin (deg, gain stage) | at least 45 | 66.8 | 64.9 | slow_cold |
+
+The same run printed these figures as well, at typical:
+
+| figure | value |
+|---|---|
+| gain of codes 0 to 7 at 71 MHz from the source (dB) | 0.08, 3.00, 6.05, 8.97, 12.05, 14.98, 18.11, 21.03 |
+| CMFB loop gain (dB) | 37.3 |
+| M1 and M2 Vds margin above Vdsat at the current peak, 0.2 Vpp (mV) | 208, 213 |
+| GAIN changes after settling, levels and levels_ends | 0 |
+| step_up judged window start and clock wait, two samples (ns) | 397 and 29, 372 and 3 |
+
+The whole sign-off ends SIGNOFF OPEN. The rows not met yet are those of
+parts not built yet: model_agreement (the real-number model), logic_bench and
+logic_reset (the sequencer's bench around the model and its reset test), and
+flow_violations, flow_setup_slack and flow_hold_slack (the sequencer's
+OpenROAD flow). signoff/pending lists them with the other open items. These
+include the detector's FVF loop margin, which the loops bench does not
+measure yet, and the threshold budget, which no longer closes once the
+detector's mismatch at 36 mVpp is counted. The design notes in doc/notes/ give
+the detector's own figures and each design failure met so far.
 
 ## Tools
 
@@ -83,61 +138,6 @@ way at power-up.
 |---|---|---|---|---|---|---|---|---|
 | gain (dB) | 0 | 3 | 6 | 9 | 12 | 15 | 18 | 21 |
 | GAIN {k,d2,d1,d0} | 0000 | 1000 | 0001 | 1001 | 0011 | 1011 | 0111 | 1111 |
-
-## Results
-
-Every figure below is from the schematic, taken from the whole sign-off run
-(`signoff run signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a
-clean clone on 2026-12-23. The typical column is the typical corner, and
-the worst column is the worst over the corners that the row names (typical,
-slow_cold, slow_hot and fast_hot, with two mismatch samples each for the
-step rows).
-
-| row | limit | typical | worst | where |
-|---|---|---|---|---|
-| step_up_low (Vpp, 400 ns to 1 us after a 21 dB upward step) | at least 0.28 | 0.400 | 0.380 | fast_hot |
-| step_up_high (Vpp) | at most 0.56 | 0.404 | 0.414 | slow_cold |
-| step_down_low (Vpp, 2 to 2.5 us after a 21 dB downward step) | at least 0.28 | 0.396 | 0.352 | fast_hot |
-| step_down_high (Vpp) | at most 0.56 | 0.398 | 0.418 | slow_cold |
-| levels_low (Vpp, 36 to 400 mVpp every 1.5 dB) | at least 0.28 | 0.400 | | typical only |
-| levels_high (Vpp) | at most 0.56 | 0.481 | | typical only |
-| levels_ends_low (Vpp, 36, 142 and 400 mVpp) | at least 0.28 | 0.401 | 0.361 | fast_hot |
-| levels_ends_high (Vpp) | at most 0.56 | 0.406 | 0.428 | slow_cold |
-| gain_step_min (dB) | at least 2 | 2.92 | 2.80 | fast_hot |
-| gain_step_max (dB) | at most 4 | 3.13 | 3.28 | slow_cold |
-| bandwidth (MHz, lowest code) | at least 140 | 218 | 188 | slow_hot |
-| input_noise (nV/rtHz, 21 dB code) | at most 10 | 5.69 | 7.12 | slow_hot |
-| im3_code0 (dBc, 0.2 Vpp) | at most -60 | -76.2 | -72.8 | fast_hot |
-| im3_code7 (dBc, 0.2 Vpp) | at most -60 | -83.8 | -79.2 | fast_hot |
-| im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -63.9 | -60.8 | fast_hot |
-| im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -71.8 | -67.1 | fast_hot |
-| wake_ready (ns) | at most 1000 | 827 | 827 | slow_cold |
-| wake_common_mode (mV) | at most 20 | 2.4 | 5.1 | fast_hot |
-| wake_reset_code (1 = yes) | at least 1 | 1 | 1 | every corner |
-| active_power (mW, 3.3 V, 27 C) | at most 9 | 6.79 | | typical only |
-| power_down_current (uA, 125 C, stretch) | at most 1 | 0.031 | 0.067 | fast_hot |
-| cmfb_phase_margin (deg) | at least 45 | 81.1 | 79.2 | slow_cold |
-| fvf_phase_margin (deg, gain stage) | at least 45 | 66.8 | 64.9 | slow_cold |
-
-The same run printed these figures as well, at typical:
-
-| figure | value |
-|---|---|
-| gain of codes 0 to 7 at 71 MHz from the source (dB) | 0.08, 3.00, 6.05, 8.97, 12.05, 14.98, 18.11, 21.03 |
-| CMFB loop gain (dB) | 37.3 |
-| M1 and M2 Vds margin above Vdsat at the current peak, 0.2 Vpp (mV) | 208, 213 |
-| GAIN changes after settling, levels and levels_ends | 0 |
-| step_up judged window start and clock wait, two samples (ns) | 397 and 29, 372 and 3 |
-
-The whole sign-off ends SIGNOFF OPEN. The rows not met yet are those of
-parts not built yet: model_agreement (the real-number model), logic_bench and
-logic_reset (the sequencer's bench around the model and its reset test), and
-flow_violations, flow_setup_slack and flow_hold_slack (the sequencer's
-OpenROAD flow). signoff/pending lists them with the other open items. These
-include the detector's FVF loop margin, which the loops bench does not
-measure yet, and the threshold budget, which no longer closes once the
-detector's mismatch at 36 mVpp is counted. The design notes in doc/notes/ give
-the detector's own figures and each design failure met so far.
 
 ## Layout of the repository
 

@@ -6,7 +6,10 @@ on the 8-core machine that CI runs on, with one ngspice thread a run.
 ## Benches at the typical corner
 
 CPU time of `signoff sim signoff/mintide.toml BENCH --corner typical`, one
-bench at a time, measured with /usr/bin/time (user seconds).
+bench at a time, measured with /usr/bin/time (user seconds) while the detector
+was still being changed. The whole-circuit figures are therefore close to,
+not exactly, those of the final netlist. The whole sign-off below is the
+final netlist.
 
 | bench | runs at typical | CPU (min) | runs in the whole sign-off |
 |---|---|---|---|
