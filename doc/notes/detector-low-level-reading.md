@@ -33,12 +33,13 @@ Chold with larger filter resistors gives 83 ns.
 
 ## Result
 
-detector_transfer, schematic, `make blocks`:
+detector_transfer on the final netlist, schematic
+(`signoff sim benches/blocks.toml detector_transfer --corner typical,slow_hot,fast_hot`):
 
 | figure | typical | slow_hot | fast_hot |
 |---|---|---|---|
-| vhold at 400 mVpp (mV) | 849.0 | 841.2 | 796.4 |
-| error at 36 mVpp against the 400 mVpp scale (dB) | -0.11 | +0.16 | -0.24 |
+| vhold at 400 mVpp (mV) | 849.9 | 842.2 | 796.9 |
+| error at 36 mVpp against the 400 mVpp scale (dB) | -0.11 | +0.27 | -0.17 |
 | ripple at vhold (mVpp) | 0.42 | 0.25 | 0.57 |
 | tau (ns) | 82.8 | 99.4 | 73.8 |
 | current at 400 mVpp (uA) | 628 | 610 | 631 |
