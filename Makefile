@@ -1,9 +1,11 @@
 # Mintide build and test
 
 SIGNOFF ?= signoff
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 BUILD := build
 
-.PHONY: all rtl test test-rtl signoff demo blocks clean
+.PHONY: all rtl test test-rtl signoff demo blocks crossings mismatch clean
 
 all: rtl
 
@@ -42,6 +44,19 @@ blocks: rtl
 	for bench in $(BLOCK_BENCHES); do \
 		$(SIGNOFF) sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Runs outside CI, recorded in doc/notes/corner-crossings.md and doc/notes/mismatch.md
+CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
+CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_transfer gain noise loops levels_ends step_up
+JOBS ?= 4
+
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml powerdown_op -j $(JOBS) --corner slow_cold_high --samples 10 --out $(BUILD)/crossings_op | tee $(BUILD)/crossings_op.log
+
+mismatch: rtl
+	$(SIGNOFF) sim signoff/mintide.toml levels_ends -j $(JOBS) --corner typical,slow_cold,fast_hot --samples 10 --out $(BUILD)/mismatch/levels_ends | tee $(BUILD)/mismatch_levels_ends.log
+	$(SIGNOFF) sim benches/blocks.toml comparator_trip detector_mismatch -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 10 --out $(BUILD)/mismatch/blocks | tee $(BUILD)/mismatch_blocks.log
 
 clean:
 	rm -rf $(BUILD)

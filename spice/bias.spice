@@ -45,6 +45,9 @@ XMS0 iref enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4
 XMS1 vbnc enb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XMS2 vbp en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XMS3 vbpc en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+* n2 sits under the vbpc diode, which holds vbpc at VDD in power-down, so n2 is
+* taken to VDD as well and the diode carries no current.
+XMS4 n2 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 XCW0 vbp vdd cparasitic c=40f
