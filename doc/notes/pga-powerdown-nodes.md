@@ -1,8 +1,8 @@
 # Floating nodes of the gain stage in power-down
 
 With en low, the CMFB tail (tail) and the CMFB diode (oa) of pga_core were
-seen at 2.17 V and 2.60 V in an operating point at slow_cold that converged
-only by the transient fallback. Both were set by leakage alone.
+held by leakage alone, and an operating point at slow_cold had converged only
+through ngspice's transient fallback.
 
 ## Cause
 
@@ -10,8 +10,9 @@ Power-down pulled the bias lines, Y, X and the cascode line to their off
 rails, but several nodes between two off devices had no path to a rail. We
 checked every node of pga_core and input_bias in an operating point with
 en = 0, from a scratch deck that instantiates both cells as the gain bench
-does (schematic, `op` at slow_cold and at slow_cold with vdd = 3.6 V). The
-nodes that did not sit at a rail were:
+does, with en at 0 V, run by `signoff sim` from a scratch configuration
+outside the repository (`--corner slow_cold` and `--corner slow_cold --at
+vdd=3.6`, schematic). The nodes that did not sit at a rail were:
 
 | Node | Between | slow_cold, 3.0 V | slow_cold, 3.6 V |
 |------|---------|------------------|------------------|
@@ -33,6 +34,6 @@ nodes and vr go to VSS through NMOS devices on enb. With the switches, every
 node of both cells sits within 5 mV of a rail at both corners, and the
 operating point converges without the transient fallback.
 
-The scratch deck gives 20 nA from the pga_core supply and 1.1 nA from the
-input_bias supply at fast_hot (125 C) in power-down, against 16 nA and 1.1 nA
-before (schematic).
+The same deck at `--corner fast_hot` (125 C) gives 20 nA from the pga_core
+supply and 1.1 nA from the input_bias supply in power-down, against 16 nA and
+1.1 nA before (schematic).
