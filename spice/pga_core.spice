@@ -42,7 +42,8 @@ XRP2 vdd pb2 vss rppd w=0.5u l=76.8u b=0
 * One cascode Vgs at the mirror's density over 0.48 V, so the mirror drains sit
 * near X and match M2's Vds.
 XMCB vcn vcn ncb vss sg13_hv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XRCB ncb vss vss rppd w=0.5u l=47.35u b=0
+XRCB ncb d0a vss rppd w=0.5u l=1u b=0
+XRCB2 ncb d0b vss rppd w=0.5u l=1u b=0
 
 * FVF PAIR
 XIBP yp vbp sip vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ Ib 200 uA
@@ -60,18 +61,18 @@ XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32
 * conductance. The halves are shorter than a binary series because r_s and the
 * input divider take more gain on the high codes; values are set for 71 MHz
 * from the source.
-XRD0A xp d0a vss rppd w=2u l=11.82u b=0
-XMD0 d0a vdd d0b vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRD0B d0b xn vss rppd w=2u l=11.82u b=0
-XRD1A xp d1a vss rppd w=2u l=10.62u b=0
-XMD1 d1a sd0 d1b vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRD1B d1b xn vss rppd w=2u l=10.62u b=0
-XRD2A xp d2a vss rppd w=4u l=10.01u b=0
-XMD2 d2a sd1 d2b vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRD2B d2b xn vss rppd w=4u l=10.01u b=0
-XRD3A xp d3a vss rppd w=8u l=8.78u b=0
-XMD3 d3a sd2 d3b vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XRD3B d3b xn vss rppd w=8u l=8.78u b=0
+XRD0A xp d0a vss rppd w=2u l=17.11u b=0
+XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XRD0B d0b xn vss rppd w=2u l=17.11u b=0
+XRD1A xp d1a vss rppd w=2u l=14.18u b=0
+XMD1 d1a sd0 d1b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XRD1B d1b xn vss rppd w=2u l=14.18u b=0
+XRD2A xp d2a vss rppd w=4u l=13.89u b=0
+XMD2 d2a sd1 d2b vss sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+XRD2B d2b xn vss rppd w=4u l=13.89u b=0
+XRD3A xp d3a vss rppd w=8u l=12.96u b=0
+XMD3 d3a sd2 d3b vss sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
+XRD3B d3b xn vss rppd w=8u l=12.96u b=0
 
 * OUTPUT MIRROR
 * Five fixed units and two switched at their cascode gates, with a two-unit
@@ -83,23 +84,23 @@ XMW4 vckb sk vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 XM3FP dfp yp vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMCFP outp vcn dfp vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XM3SP dsp yp vss vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMCSP outp vck dsp vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM3SP dsp yp vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
+XMCSP outp vck dsp vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
 XMKP dkp ibias rkp vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRKP rkp vss vss rppd w=4u l=57.5u b=0
 XMCKP outp vckb dkp vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 XM3FN dfn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMCFN outn vcn dfn vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XM3SN dsn yn vss vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMCSN outn vck dsn vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM3SN dsn yn vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
+XMCSN outn vck dsn vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
 XMKN dkn ibias rkn vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRKN rkn vss vss rppd w=4u l=57.5u b=0
 XMCKN outn vckb dkn vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * LOADS AND SINKS
-XRLP vdd outp vss rppd w=2u l=19.1u b=0 $ RL 2.5 kOhm
-XRLN vdd outn vss rppd w=2u l=19.1u b=0
+XRLP vdd outp vss rppd w=2u l=24.83u b=0 $ RL 2.5 kOhm
+XRLN vdd outn vss rppd w=2u l=24.83u b=0
 XMSP outp ibias rsp vss sg13_hv_nmos w=68u l=1u ng=8 as=15.47p ad=12.92p ps=88.64u pd=71.04u $ 170 uA
 XRSP rsp vss vss rppd w=8.5u l=57.5u b=0
 XMSN outn ibias rsn vss sg13_hv_nmos w=68u l=1u ng=8 as=15.47p ad=12.92p ps=88.64u pd=71.04u
