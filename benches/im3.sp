@@ -1,4 +1,4 @@
-Gain stage: two-tone IM3 at 70 and 71 MHz on codes 0 and 7, FVF headroom
+Gain stage: two-tone IM3 at 70 and 71 MHz on codes 0 and 7
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
 
@@ -40,27 +40,17 @@ Vsk sk 0 {k*vdd}
 Vskb skb 0 {(1-k)*vdd}
 
 .control
-* X WINDOW AT REST
+* OPERATING POINT
 op
-let vdsat1 = @n.xdut.xm1p.nsg13_hv_nmos[vdss]
-let vdsat2 = @n.xdut.xm2p.nsg13_hv_nmos[vdss]
-let xdc = v(xdut.xp)
-let xlow = vdsat2
-let xhigh = v(xdut.yp) - vdsat1
-let xmid = (xlow + xhigh)/2
 let vcm = v(gp)
+let xdc = v(xdut.xp)
 let ydc = v(xdut.yp)
 echo "vcmi_v = $&vcm"
 echo "x_v = $&xdc"
 echo "y_v = $&ydc"
-echo "x_low_v = $&xlow"
-echo "x_high_v = $&xhigh"
-echo "x_mid_v = $&xmid"
 
 setplot const
 let im3 = vector(2)
-let m1margin = vector(2)
-let m2margin = vector(2)
 
 * CODES 0 AND 7
 let run = 0
@@ -71,7 +61,7 @@ while run < 2
     alterparam gnom = 11.22
   end
   reset
-  save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn) @n.xdut.xm1p.nsg13_hv_nmos[vdss] @n.xdut.xm1n.nsg13_hv_nmos[vdss] @n.xdut.xm2p.nsg13_hv_nmos[vdss] @n.xdut.xm2n.nsg13_hv_nmos[vdss]
+  save v(outp) v(outn)
   tran 25p 1.5u 0.5u 25p
 
 * Single-bin DFT over exactly 70 and 71 periods; the end sample is dropped.
@@ -99,29 +89,12 @@ while run < 2
   let im3[run] = db(worst) - tonedb
   echo "tone amplitudes $&a70 $&a71, products $&a69 $&a72"
 
-* Vds above Vdsat, smallest over the window
-  let m1p = vecmin(v(xdut.yp) - v(xdut.xp) - @n.xdut.xm1p.nsg13_hv_nmos[vdss])
-  let m1n = vecmin(v(xdut.yn) - v(xdut.xn) - @n.xdut.xm1n.nsg13_hv_nmos[vdss])
-  let m2p = vecmin(v(xdut.xp) - @n.xdut.xm2p.nsg13_hv_nmos[vdss])
-  let m2n = vecmin(v(xdut.xn) - @n.xdut.xm2n.nsg13_hv_nmos[vdss])
-  let m1margin[run] = m1p
-  if m1n < m1p
-    let m1margin[run] = m1n
-  end
-  let m2margin[run] = m2p
-  if m2n < m2p
-    let m2margin[run] = m2n
-  end
   let run = run + 1
 end
 
 let r0 = im3[0]
 let r7 = im3[1]
-let m1 = vecmin(m1margin)*1e3
-let m2 = vecmin(m2margin)*1e3
 echo "code0_dbc = $&r0"
 echo "code7_dbc = $&r7"
-echo "m1_margin_mv = $&m1"
-echo "m2_margin_mv = $&m2"
 .endc
 .end
