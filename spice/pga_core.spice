@@ -27,6 +27,8 @@ XMZ15 dkn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * width scales with current at a common length, so the ratios hold over corners.
 XMB0 ibias ibias nb0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA reference
 XRB0 nb0 vss vss rppd w=0.5u l=57.5u b=0
+XCB0 ibias vss cap_cmim w=25.8u l=25.8u
+XCB1 ibias vss cap_cmim w=25.8u l=25.8u
 XMB1 vbp ibias nb1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRB1 nb1 vss vss rppd w=1u l=57.5u b=0
 XMB2 tail ibias nb2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -35,6 +37,7 @@ XRB2 nb2 vss vss rppd w=1u l=57.5u b=0
 * PMOS BIAS LINE
 XPB1 vbp vbp pb1 vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA
 XRP1 vdd pb1 vss rppd w=0.5u l=76.8u b=0
+XCP1 vbp vdd cap_cmim w=25.8u l=25.8u
 XPB2 vcn vbp pb2 vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XRP2 vdd pb2 vss rppd w=0.5u l=76.8u b=0
 
@@ -44,6 +47,7 @@ XRP2 vdd pb2 vss rppd w=0.5u l=76.8u b=0
 XMCB vcn vcn ncb vss sg13_hv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XRCB ncb d0a vss rppd w=0.5u l=1u b=0
 XRCB2 ncb d0b vss rppd w=0.5u l=1u b=0
+XCCB vcn vss cap_cmim w=25.8u l=25.8u
 
 * FVF PAIR
 XIBP yp vbp sip vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ Ib 200 uA
