@@ -3,145 +3,155 @@
 .subckt pga_core vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en
 
 * POWER-DOWN
-XPI enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNI enb en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ0 ibias enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPZ1 vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPZ2 vcp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ3 vcn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ4 yp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ5 yn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ6 xp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ7 xn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPZ8 tail en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPZ9 oa en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ10 dfp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ11 dfn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ12 dsp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ13 dsn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ14 dkp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ15 dkn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPI enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ enb, gate loads only
+XNI enb en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ enb, gate loads only
+XMZ0 ibias enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 14 mV against 10 uA on the pin
+XPZ1 vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XPZ2 vcp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ3 vcn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ4 yp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ5 yn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ6 xp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ7 xn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XPZ8 tail en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XPZ9 oa en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ10 dfp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ11 dfn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ12 dsp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ13 dsn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ14 dkp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XMZ15 dkn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
 
 * NMOS BIAS LINE
 * Every NMOS mirror runs at 2.5 uA/um and carries 0.3 V across its rppd, whose
 * width scales with current at a common length, so the ratios hold over corners.
+* The complement sources hang on this line, and their drains swing by 0.5 V at
+* each k change. XCB0 and XCB1 hold the line so that the sinks do not follow.
 XMB0 ibias ibias nb0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA reference
-XRB0 nb0 vss vss rppd w=0.5u l=57.5u b=0
-XCB0 ibias vss cap_cmim w=25.8u l=25.8u
-XCB1 ibias vss cap_cmim w=25.8u l=25.8u
-XMB1 vbp ibias nb1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XRB1 nb1 vss vss rppd w=1u l=57.5u b=0
-XMB2 tail ibias nb2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XRB2 nb2 vss vss rppd w=1u l=57.5u b=0
+XRB0 nb0 vss vss rppd w=0.5u l=57.5u b=0 $ 29.7 kOhm, 0.3 V
+XCB0 ibias vss cap_cmim w=25.8u l=25.8u $ 1 pF, k hand-over
+XCB1 ibias vss cap_cmim w=25.8u l=25.8u $ 1 pF, k hand-over
+XMB1 vbp ibias nb1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA to the PMOS line
+XRB1 nb1 vss vss rppd w=1u l=57.5u b=0 $ 14.9 kOhm
+XMB2 tail ibias nb2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA CMFB tail
+XRB2 nb2 vss vss rppd w=1u l=57.5u b=0 $ 14.9 kOhm
 
 * PMOS BIAS LINE
 XPB1 vbp vbp pb1 vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA
-XRP1 vdd pb1 vss rppd w=0.5u l=76.8u b=0
-XCP1 vbp vdd cap_cmim w=25.8u l=25.8u
-XPB2 vcn vbp pb2 vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRP2 vdd pb2 vss rppd w=0.5u l=76.8u b=0
+XRP1 vdd pb1 vss rppd w=0.5u l=76.8u b=0 $ 39.6 kOhm, 0.78 V
+XCP1 vbp vdd cap_cmim w=25.8u l=25.8u $ 1 pF, k hand-over
+XPB2 vcn vbp pb2 vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA cascode bias
+XRP2 vdd pb2 vss rppd w=0.5u l=76.8u b=0 $ 39.6 kOhm
 
 * CASCODE BIAS
-* One cascode Vgs at the mirror's density over 0.48 V, so the mirror drains sit
-* near X and match M2's Vds.
-XMCB vcn vcn ncb vss sg13_hv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XRCB ncb d0a vss rppd w=0.5u l=1u b=0
-XRCB2 ncb d0b vss rppd w=0.5u l=1u b=0
-XCCB vcn vss cap_cmim w=25.8u l=25.8u
+* One cascode Vgs at the mirror's density above the common mode of X, which
+* the R0 midpoints carry, so the mirror drains follow M2's Vds over corners.
+* The 20 uA returns through M2, so M2 carries 10 uA more than M1.
+XMCB vcn vcn ncb vss sg13_hv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 7.9 uA/um, near the cascodes' 8.2
+XRCB ncb d0a vss rppd w=0.5u l=1u b=0 $ 654 Ohm, equal split to the midpoints
+XRCB2 ncb d0b vss rppd w=0.5u l=1u b=0 $ 654 Ohm
+XCCB vcn vss cap_cmim w=25.8u l=25.8u $ 1 pF, vcn holds while a cascode gate charges
 
 * FVF PAIR
-XIBP yp vbp sip vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ Ib 200 uA
-XRIP vdd sip vss rppd w=5u l=76.8u b=0
-XM1P yp gp xp vss sg13_hv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XM2P xp yp vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 mirror units
-XIBN yn vbp sin vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XRIN vdd sin vss rppd w=5u l=76.8u b=0
-XM1N yn gn xn vss sg13_hv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XIBP yp vbp sip vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ Ib 195 uA
+XRIP vdd sip vss rppd w=5u l=76.8u b=0 $ 4.0 kOhm, 0.78 V
+XM1P yp gp xp vss sg13_hv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ gm 3.2 mS, Vdsat 0.14 V
+XM2P xp yp vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 mirror units, 204 uA
+XIBN yn vbp sin vdd sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ as XIBP
+XRIN vdd sin vss rppd w=5u l=76.8u b=0 $ as XRIP
+XM1N yn gn xn vss sg13_hv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ as XM1P
+XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ as XM2P
 
 * DEGENERATION ARRAY
 * Each branch is two rppd halves around its switch, and the fixed R0 has an
-* always-on copy of the smallest switch. Switch widths follow branch
-* conductance. The halves are shorter than a binary series because r_s and the
-* input divider take more gain on the high codes; values are set for 71 MHz
-* from the source.
-XRD0A xp d0a vss rppd w=2u l=17.11u b=0
-XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XRD0B d0b xn vss rppd w=2u l=17.11u b=0
-XRD1A xp d1a vss rppd w=2u l=14.18u b=0
-XMD1 d1a sd0 d1b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XRD1B d1b xn vss rppd w=2u l=14.18u b=0
-XRD2A xp d2a vss rppd w=4u l=13.89u b=0
-XMD2 d2a sd1 d2b vss sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-XRD2B d2b xn vss rppd w=4u l=13.89u b=0
-XRD3A xp d3a vss rppd w=8u l=12.96u b=0
-XMD3 d3a sd2 d3b vss sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
-XRD3B d3b xn vss rppd w=8u l=12.96u b=0
+* always-on copy of the smallest switch. Every switch has 40 um of width per um
+* of its resistor's width, so its on-resistance is near 0.6% of the branch at
+* typical. At an eighth of this width XMD0 was 180 Ohm at typical and 309 Ohm
+* at slow_hot, which took 0.33 dB off code 0 when hot. The halves are set so
+* that each code's spread over the corners and crossings is centred on its
+* nominal gain at 71 MHz from the source.
+XRD0A xp d0a vss rppd w=2u l=17.11u b=0 $ R0 half, 2.25 kOhm
+XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.5% of R0
+XRD0B d0b xn vss rppd w=2u l=17.11u b=0 $ R0 half
+XRD1A xp d1a vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
+XMD1 d1a sd0 d1b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.6% of the branch
+XRD1B d1b xn vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
+XRD2A xp d2a vss rppd w=4u l=13.89u b=0 $ 919 Ohm
+XMD2 d2a sd1 d2b vss sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ 11 Ohm, 0.6% of the branch
+XRD2B d2b xn vss rppd w=4u l=13.89u b=0 $ 919 Ohm
+XRD3A xp d3a vss rppd w=8u l=12.96u b=0 $ 430 Ohm
+XMD3 d3a sd2 d3b vss sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u $ 5.6 Ohm, 0.7% of the branch
+XRD3B d3b xn vss rppd w=8u l=12.96u b=0 $ 430 Ohm
 
 * OUTPUT MIRROR
-* Five fixed units and two switched at their cascode gates, with a two-unit
-* complement on the bias line while k is low, so the output DC stays put.
-XMW1 vcn sk vck vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMW2 vck skb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMW3 vcn skb vckb vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMW4 vckb sk vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Five fixed units and 2.08 switched at their cascode gates, with a complement
+* on the bias line while k is low, so the output DC stays put. The switched
+* units are 4% above two units so that the k step is 3.0 dB.
+XMW1 vcn sk vck vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.6 kOhm on
+XMW2 vck skb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 kOhm to VSS
+XMW3 vcn skb vckb vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMW1
+XMW4 vckb sk vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMW2
 
-XM3FP dfp yp vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XMCFP outp vcn dfp vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XM3SP dsp yp vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
-XMCSP outp vck dsp vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
-XMKP dkp ibias rkp vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRKP rkp vss vss rppd w=4u l=57.5u b=0
-XMCKP outp vckb dkp vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM3FP dfp yp vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 units, 205 uA
+XMCFP outp vcn dfp vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ cascode, 8.2 uA/um
+XM3SP dsp yp vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ 2.08 units, 85 uA
+XMCSP outp vck dsp vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ cascode, as XMCFP
+XMKP dkp ibias rkp vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ complement, 76 uA
+XRKP rkp vss vss rppd w=4u l=57.5u b=0 $ 3.75 kOhm
+XMCKP outp vckb dkp vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ complement cascode
 
-XM3FN dfn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XMCFN outn vcn dfn vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XM3SN dsn yn vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
-XMCSN outn vck dsn vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u
-XMKN dkn ibias rkn vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRKN rkn vss vss rppd w=4u l=57.5u b=0
-XMCKN outn vckb dkn vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM3FN dfn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ as XM3FP
+XMCFN outn vcn dfn vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ as XMCFP
+XM3SN dsn yn vss vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ as XM3SP
+XMCSN outn vck dsn vss sg13_hv_nmos w=10.4u l=0.5u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u $ as XMCSP
+XMKN dkn ibias rkn vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as XMKP
+XRKN rkn vss vss rppd w=4u l=57.5u b=0 $ as XRKP
+XMCKN outn vckb dkn vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as XMCKP
 
 * LOADS AND SINKS
-XRLP vdd outp vss rppd w=2u l=24.83u b=0 $ RL 2.5 kOhm
-XRLN vdd outn vss rppd w=2u l=24.83u b=0
+* RL is 3.25 kOhm rather than 2.5 kOhm, with the degeneration scaled alike, so
+* r_s is a smaller part of R on the high codes. A factor of 1.5 in place of 1.3
+* widened the spread of the gain over corners again.
+XRLP vdd outp vss rppd w=2u l=24.83u b=0 $ RL 3.25 kOhm
+XRLN vdd outn vss rppd w=2u l=24.83u b=0 $ RL 3.25 kOhm
 XMSP outp ibias rsp vss sg13_hv_nmos w=68u l=1u ng=8 as=15.47p ad=12.92p ps=88.64u pd=71.04u $ 170 uA
-XRSP rsp vss vss rppd w=8.5u l=57.5u b=0
-XMSN outn ibias rsn vss sg13_hv_nmos w=68u l=1u ng=8 as=15.47p ad=12.92p ps=88.64u pd=71.04u
-XRSN rsn vss vss rppd w=8.5u l=57.5u b=0
+XRSP rsp vss vss rppd w=8.5u l=57.5u b=0 $ 1.77 kOhm, 0.3 V
+XMSN outn ibias rsn vss sg13_hv_nmos w=68u l=1u ng=8 as=15.47p ad=12.92p ps=88.64u pd=71.04u $ as XMSP
+XRSN rsn vss vss rppd w=8.5u l=57.5u b=0 $ as XRSP
 
 * COMMON-MODE FEEDBACK
 XRMP outp cms vss rppd w=1u l=96u b=0 $ 25 kOhm sense
-XRMN outn cms vss rppd w=1u l=96u b=0
+XRMN outn cms vss rppd w=1u l=96u b=0 $ 25 kOhm sense
 XRR1 vdd cmref vss rppd w=0.5u l=144.1u b=0 $ 0.75 VDD from four equal units
-XRR2 cmref rr1 vss rppd w=0.5u l=144.1u b=0
-XRR3 rr1 rr2 vss rppd w=0.5u l=144.1u b=0
-XRR4 rr2 rr3 vss rppd w=0.5u l=144.1u b=0
+XRR2 cmref rr1 vss rppd w=0.5u l=144.1u b=0 $ 74 kOhm
+XRR3 rr1 rr2 vss rppd w=0.5u l=144.1u b=0 $ 74 kOhm
+XRR4 rr2 rr3 vss rppd w=0.5u l=144.1u b=0 $ 74 kOhm
 XMRS rr3 en vss vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ off in power-down; 0.1% of the divider
-XCR cmref vss cap_cmim w=18.3u l=18.3u
+XCR cmref vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
-XME1 oa cms tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XME2 vcp cmref tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XPE1 oa oa pe1 vdd sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRE1 vdd pe1 vss rppd w=0.5u l=30.6u b=0
-XPE2 vcp oa pe2 vdd sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRE2 vdd pe2 vss rppd w=0.5u l=30.6u b=0
+XME1 oa cms tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ CMFB pair, 10 uA
+XME2 vcp cmref tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ CMFB pair, 10 uA
+XPE1 oa oa pe1 vdd sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode load
+XRE1 vdd pe1 vss rppd w=0.5u l=30.6u b=0 $ 15.9 kOhm, 0.16 V
+XPE2 vcp oa pe2 vdd sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror load
+XRE2 vdd pe2 vss rppd w=0.5u l=30.6u b=0 $ 15.9 kOhm
 XCC vcp vdd cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole
 
-* A balanced amplifier puts 160 uA in each source, 16 times its load.
-XPCP outp vcp pcp vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XRCP vdd pcp vss rppd w=8u l=30.6u b=0
-XPCN outn vcp pcn vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XRCN vdd pcn vss rppd w=8u l=30.6u b=0
+* A balanced amplifier puts 160 uA in each source, 16 times its load. With the
+* larger RL the loop holds each source at 205 uA at typical.
+XPCP outp vcp pcp vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ CM source
+XRCP vdd pcp vss rppd w=8u l=30.6u b=0 $ 1.0 kOhm, 16 times below XRE2
+XPCN outn vcp pcn vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ as XPCP
+XRCN vdd pcn vss rppd w=8u l=30.6u b=0 $ as XRCP
 
 * WIRE LOADS
-XCW1 xp vss cparasitic c=20f
-XCW2 xn vss cparasitic c=20f
-XCW3 yp vss cparasitic c=20f
-XCW4 yn vss cparasitic c=20f
-XCW5 outp vss cparasitic c=20f
-XCW6 outn vss cparasitic c=20f
-XCW7 cms vss cparasitic c=10f
-XCW8 vcp vss cparasitic c=10f
+XCW1 xp vss cparasitic c=20f $ estimate
+XCW2 xn vss cparasitic c=20f $ estimate
+XCW3 yp vss cparasitic c=20f $ estimate
+XCW4 yn vss cparasitic c=20f $ estimate
+XCW5 outp vss cparasitic c=20f $ estimate
+XCW6 outn vss cparasitic c=20f $ estimate
+XCW7 cms vss cparasitic c=10f $ estimate
+XCW8 vcp vss cparasitic c=10f $ estimate
 
 .ends pga_core
