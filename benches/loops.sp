@@ -1,29 +1,41 @@
-Gain stage: CMFB and FVF loop gain and phase margin, codes 0 and 7
+Gain stage and detector: CMFB, FVF and rectifier loop gain and phase margin, codes 0 and 7
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
+.include ../spice/detector.spice
 
-* Return ratios by Blackman's impedance formula on the unmodified cell. A test
+* Return ratios by Blackman's impedance formula on the unmodified cells. A test
 * current goes into a port node of one copy with the loop intact and of a
 * second copy with the loop's controlled element killed for AC only, and
 * T = Z(killed)/Z(closed) - 1. A port shorted to ground returns nothing in
 * either loop, so the formula needs no short-circuit term.
 * CMFB: port at the sense node cms, with the amplifier output vcp held at AC
 * ground by 1 F, which stops the PMOS sources following it.
-* FVF: port at Y+ (M2's gate), with M2's transconductance cancelled by a VCCS
-* into X+ of -gm2 times v(Y+), taken through a 1 s high-pass so that the
-* operating point is untouched.
+* FVF: port at M2's gate (Y+ in the gain stage, Z+ in the detector), with M2's
+* transconductance cancelled by a VCCS into X+ of -gm2 times the gate voltage,
+* taken through a 1 s high-pass so that the operating point is untouched.
+* Rectifier: port at the input of the plus rectifier, with the error
+* amplifier's input device cancelled the same way.
 
-.param k=0 d=0 gkill=0
+* KILL VALUES FROM NETS
+* A third copy holds X+ at AC ground through a 0 V sense source and 1 F, and a
+* test current into M2's gate gives gm2 as i(sense)/v(gate) at 10 kHz. The
+* sense current also carries M1's output conductance, about 2 % of gm2. On the
+* schematic the margins match the device-probe kill within 0.3 deg at the four
+* corners. The detector's rectifier is killed by a device probe, because the
+* detector is not drawn.
+
+.param k=0 d=0 gkill=0 gkill_det=0 gkill_rect=0
 
 .subckt loopstage vdd en sd0 sd1 sd2 sk skb
 Ibias1 0 ibi 10u
 Ibias2 0 ibp 10u
+Ibias3 0 ibd 10u
+Vclear clear 0 0
 Rsp inp 0 500
 Rsn inn 0 500
 Xin vdd 0 inp inn gp gn ibi en input_bias
-Cdp gp 0 150f
-Cdn gn 0 150f
 Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Xdet vdd 0 gp gn vhold clear ibd en detector
 Clp outp 0 150f
 Cln outn 0 150f
 .ends loopstage
@@ -44,25 +56,57 @@ Xck vdd en sd0 sd1 sd2 sk skb loopstage
 Ick 0 xck.xdut.cms dc 0 ac 1
 Cck xck.xdut.vcp 0 1
 
-* FVF, CLOSED AND KILLED
+* GAIN STAGE FVF, CLOSED, KILLED AND GM2
 Xfc vdd en sd0 sd1 sd2 sk skb loopstage
 Ifc 0 xfc.xdut.yp dc 0 ac 1
 Xfk vdd en sd0 sd1 sd2 sk skb loopstage
 Ifk 0 xfk.xdut.yp dc 0 ac 1
-Efk hp1 0 xfk.xdut.yp 0 1
-Cfk hp1 hp2 1
-Rfk hp2 0 1
-Gfk 0 xfk.xdut.xp hp2 0 {gkill}
+Efk fk1 0 xfk.xdut.yp 0 1
+Cfk fk1 fk2 1
+Rfk fk2 0 1
+Gfk 0 xfk.xdut.xp fk2 0 {gkill}
+Xfm vdd en sd0 sd1 sd2 sk skb loopstage
+Ifm 0 xfm.xdut.yp dc 0 ac 1
+Vfm xfm.xdut.xp fm1 0
+Cfm fm1 0 1
+
+* DETECTOR FVF, CLOSED, KILLED AND GM2
+Xdc vdd en sd0 sd1 sd2 sk skb loopstage
+Idc 0 xdc.xdet.zp dc 0 ac 1
+Xdk vdd en sd0 sd1 sd2 sk skb loopstage
+Idk 0 xdk.xdet.zp dc 0 ac 1
+Edk dk1 0 xdk.xdet.zp 0 1
+Cdk dk1 dk2 1
+Rdk dk2 0 1
+Gdk 0 xdk.xdet.xp dk2 0 {gkill_det}
+Xdm vdd en sd0 sd1 sd2 sk skb loopstage
+Idm 0 xdm.xdet.zp dc 0 ac 1
+Vdm xdm.xdet.xp dm1 0
+Cdm dm1 0 1
+
+* RECTIFIER, CLOSED AND KILLED
+* The input PMOS sends gm(v(tail) - v(in)) into gp, so the VCCS returns
+* gm v(in) from tail to gp.
+Xrc vdd en sd0 sd1 sd2 sk skb loopstage
+Irc 0 xrc.xdet.ap dc 0 ac 1
+Xrk vdd en sd0 sd1 sd2 sk skb loopstage
+Irk 0 xrk.xdet.ap dc 0 ac 1
+Erk rk1 0 xrk.xdet.ap 0 1
+Crk rk1 rk2 1
+Rrk rk2 0 1
+Grk xrk.xdet.xrp.tail xrk.xdet.xrp.gp rk2 0 {gkill_rect}
 
 .control
 op
-let gm2 = @n.xfk.xdut.xm2p.nsg13_hv_nmos[gm]
-alterparam gkill = $&gm2
+let gq1 = @n.xrk.xdet.xrp.xq1.nsg13_hv_pmos[gm]
+alterparam gkill_rect = $&gq1
 
 setplot const
 let cmpm = vector(2)
 let cmgain = vector(2)
 let fvpm = vector(2)
+let dtpm = vector(2)
+let rcpm = vector(2)
 
 let run = 0
 while run < 2
@@ -70,6 +114,15 @@ while run < 2
     alterparam k = 1
     alterparam d = 1
   end
+
+* M2 TRANSCONDUCTANCES AT THIS CODE
+  reset
+  ac lin 1 10k 10k
+  let gm2 = -real(i(vfm)/v(xfm.xdut.yp))
+  let gm2_det = -real(i(vdm)/v(xdm.xdet.zp))
+  echo "gm2 at code $&run: gain stage $&gm2 S, detector $&gm2_det S"
+  alterparam gkill = $&gm2
+  alterparam gkill_det = $&gm2_det
   reset
   ac dec 40 10k 20G
 
@@ -91,7 +144,27 @@ while run < 2
   let fvpm[run] = 180 + fvcross
   let lowgain = fvdb[0]
   let lowph = fvph[0]
-  echo "fvf at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&fvfc Hz"
+  echo "gain stage fvf at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&fvfc Hz"
+
+  let tdt = v(xdk.xdet.zp)/v(xdc.xdet.zp) - 1
+  let dtdb = db(tdt)
+  let dtph = cph(tdt)*180/pi
+  meas ac dtfc when dtdb=0 fall=1
+  meas ac dtcross find dtph when dtdb=0 fall=1
+  let dtpm[run] = 180 + dtcross
+  let lowgain = dtdb[0]
+  let lowph = dtph[0]
+  echo "detector fvf at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&dtfc Hz"
+
+  let trc = v(xrk.xdet.ap)/v(xrc.xdet.ap) - 1
+  let rcdb = db(trc)
+  let rcph = cph(trc)*180/pi
+  meas ac rcfc when rcdb=0 fall=1
+  meas ac rccross find rcph when rcdb=0 fall=1
+  let rcpm[run] = 180 + rccross
+  let lowgain = rcdb[0]
+  let lowph = rcph[0]
+  echo "rectifier at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&rcfc Hz"
   let run = run + 1
 end
 
@@ -103,9 +176,16 @@ let v = fvpm[0]
 echo "fvf_pm_code0_deg = $&v"
 let v = fvpm[1]
 echo "fvf_pm_code7_deg = $&v"
+let v = vecmin(dtpm)
+echo "fvf_pm_detector_deg = $&v"
+let v = vecmin(rcpm)
+echo "rectifier_pm_deg = $&v"
 let v = vecmin(cmpm)
 echo "cmfb_pm_deg = $&v"
 let v = vecmin(fvpm)
+if vecmin(dtpm) < v
+  let v = vecmin(dtpm)
+end
 echo "fvf_pm_deg = $&v"
 let v = vecmin(cmgain)
 echo "cmfb_gain_db = $&v"
