@@ -1,31 +1,19 @@
 detector reading at 36 and 400 mVpp, for mismatch samples
-.include ../spice/input_bias.spice
-.include ../spice/detector.spice
+.include detector_harness.spice
 .param amp_low=36m amp_high=400m
-.param t_up=0.8u
+.param t_up=0.8u t_code=0.2u
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Ibiasin 0 ibi 10u
-Ven en 0 {vdd}
-Vclear clear 0 0
-
-* INPUT, 500 OHM PER SIDE, THEN THE INPUT COUPLING AND ITS REPLICA BIAS
 * 36 mVpp, then 400 mVpp (differential source EMF)
 Vamp amp 0 pwl(0 {amp_low} {t_up} {amp_low} {t_up+1n} {amp_high})
-Bsrcp srcp 0 V={vdd/2 + v(amp)/4*sin(2*pi*71e6*time)}
-Bsrcn srcn 0 V={vdd/2 - v(amp)/4*sin(2*pi*71e6*time)}
-Rsp srcp inp 500
-Rsn srcn inn 500
-Xin vdd 0 inp inn gp gn ibi en input_bias
-* gain stage gates on the same nets, estimated
-Cpgap gp 0 100f
-Cpgan gn 0 100f
+Vclear clear 0 0
 
-* DETECTOR AND COMPARATOR LOAD
-Xdut vdd 0 gp gn vhold clear ibias en detector
-Ccmp vhold 0 240f
+* GAIN CODE
+* 1111, then 0000 t_code after the step
+Vsk sk 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0)
+Vskb skb 0 pwl(0 0 {t_up+t_code} 0 {t_up+t_code+1n} {vdd})
+Vsd0 sd0 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0)
+Vsd1 sd1 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0)
+Vsd2 sd2 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0)
 
 .control
 save vhold amp

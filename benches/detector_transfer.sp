@@ -1,36 +1,26 @@
 detector transfer, ripple and step response at 71 MHz
-.include ../spice/input_bias.spice
-.include ../spice/detector.spice
-.param amp_low=36m amp_mid=142m amp_high=400m
-.param t_up=0.8u t_down=1.8u t_mid=3.3u t_end=4.3u
+.include detector_harness.spice
+.param amp_low=36m amp_high=400m amp_mid=142m
+.param t_up=0.8u t_down=1.8u t_mid=3.3u t_end=4.3u t_code=0.2u
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-* the bench currents and the input bias have supplies of their own, so the
-* block's current excludes them
-Vbench vbench 0 {vdd}
-Ibias vbench ibias 10u
-Vddi vddi 0 {vdd}
-Ibiasin 0 ibi 10u
-Ven en 0 {vdd}
-Vclear clear 0 0
-
-* INPUT, 500 OHM PER SIDE, THEN THE INPUT COUPLING AND ITS REPLICA BIAS
 * 36 mVpp, then 400, 36 and 142 mVpp (differential source EMF)
 Vamp amp 0 pwl(0 {amp_low} {t_up} {amp_low} {t_up+1n} {amp_high}
 + {t_down} {amp_high} {t_down+1n} {amp_low} {t_mid} {amp_low} {t_mid+1n} {amp_mid})
-Bsrcp srcp 0 V={vdd/2 + v(amp)/4*sin(2*pi*71e6*time)}
-Bsrcn srcn 0 V={vdd/2 - v(amp)/4*sin(2*pi*71e6*time)}
-Rsp srcp inp 500
-Rsn srcn inn 500
-Xin vddi 0 inp inn gp gn ibi en input_bias
-* gain stage gates on the same nets, estimated
-Cpgap gp 0 100f
-Cpgan gn 0 100f
+Vclear clear 0 0
 
-* DETECTOR AND COMPARATOR LOAD
-Xdut vdd 0 gp gn vhold clear ibias en detector
-Ccmp vhold 0 240f
+* GAIN CODE
+* Each level's own code (1111, 0000, 1111, 1001), applied t_code after the
+* step as the macro's code register would.
+Vsk sk 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0 {t_down+t_code} 0
++ {t_down+t_code+1n} {vdd})
+Vskb skb 0 pwl(0 0 {t_up+t_code} 0 {t_up+t_code+1n} {vdd} {t_down+t_code} {vdd}
++ {t_down+t_code+1n} 0)
+Vsd0 sd0 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0 {t_down+t_code} 0
++ {t_down+t_code+1n} {vdd})
+Vsd1 sd1 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0 {t_down+t_code} 0
++ {t_down+t_code+1n} {vdd} {t_mid+t_code} {vdd} {t_mid+t_code+1n} 0)
+Vsd2 sd2 0 pwl(0 {vdd} {t_up+t_code} {vdd} {t_up+t_code+1n} 0 {t_down+t_code} 0
++ {t_down+t_code+1n} {vdd} {t_mid+t_code} {vdd} {t_mid+t_code+1n} 0)
 
 .control
 save vhold amp i(vdd) gp gn xdut.hold xdut.xp xdut.xn xdut.yp xdut.zp xdut.dp xdut.ap

@@ -15,14 +15,15 @@ Gain stage and detector: CMFB, FVF and rectifier loop gain and phase margin, cod
 * taken through a 1 s high-pass so that the operating point is untouched.
 * Rectifier: port at the input of the plus rectifier, with the error
 * amplifier's input device cancelled the same way.
+* cph unwraps the phase from 10 kHz, where some loops start near 360 deg, so
+* each margin is taken modulo 360.
 
 * KILL VALUES FROM NETS
 * A third copy holds X+ at AC ground through a 0 V sense source and 1 F, and a
-* test current into M2's gate gives gm2 as i(sense)/v(gate) at 10 kHz. The
-* sense current also carries M1's output conductance, about 2 % of gm2. On the
-* schematic the margins match the device-probe kill within 0.3 deg at the four
-* corners. The detector's rectifier is killed by a device probe, because the
-* detector is not drawn.
+* 1 A test current into M2's gate gives gm2 from i(sense)/v(gate) at 10 kHz.
+* The test current leaves through M1's output conductance into X, 5 % of gm2
+* in the gain stage, so it is added back. On the schematic the margins match a
+* device-probe kill within 0.05 deg at the four corners.
 
 .param k=0 d=0 gkill=0 gkill_det=0 gkill_rect=0
 
@@ -118,8 +119,8 @@ while run < 2
 * M2 TRANSCONDUCTANCES AT THIS CODE
   reset
   ac lin 1 10k 10k
-  let gm2 = -real(i(vfm)/v(xfm.xdut.yp))
-  let gm2_det = -real(i(vdm)/v(xdm.xdet.zp))
+  let gm2 = real((1 - i(vfm))/v(xfm.xdut.yp))
+  let gm2_det = real((1 - i(vdm))/v(xdm.xdet.zp))
   echo "gm2 at code $&run: gain stage $&gm2 S, detector $&gm2_det S"
   alterparam gkill = $&gm2
   alterparam gkill_det = $&gm2_det
@@ -131,7 +132,7 @@ while run < 2
   let cmph = cph(tcm)*180/pi
   meas ac cmfc when cmdb=0 fall=1
   meas ac cmcross find cmph when cmdb=0 fall=1
-  let cmpm[run] = 180 + cmcross
+  let cmpm[run] = 180 + cmcross - 360*floor((cmcross + 180)/360)
   let cmgain[run] = cmdb[0]
   let lowph = cmph[0]
   echo "cmfb at 10 kHz: phase $&lowph deg, crossover $&cmfc Hz"
@@ -141,7 +142,7 @@ while run < 2
   let fvph = cph(tfv)*180/pi
   meas ac fvfc when fvdb=0 fall=1
   meas ac fvcross find fvph when fvdb=0 fall=1
-  let fvpm[run] = 180 + fvcross
+  let fvpm[run] = 180 + fvcross - 360*floor((fvcross + 180)/360)
   let lowgain = fvdb[0]
   let lowph = fvph[0]
   echo "gain stage fvf at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&fvfc Hz"
@@ -151,7 +152,7 @@ while run < 2
   let dtph = cph(tdt)*180/pi
   meas ac dtfc when dtdb=0 fall=1
   meas ac dtcross find dtph when dtdb=0 fall=1
-  let dtpm[run] = 180 + dtcross
+  let dtpm[run] = 180 + dtcross - 360*floor((dtcross + 180)/360)
   let lowgain = dtdb[0]
   let lowph = dtph[0]
   echo "detector fvf at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&dtfc Hz"
@@ -161,7 +162,7 @@ while run < 2
   let rcph = cph(trc)*180/pi
   meas ac rcfc when rcdb=0 fall=1
   meas ac rccross find rcph when rcdb=0 fall=1
-  let rcpm[run] = 180 + rccross
+  let rcpm[run] = 180 + rccross - 360*floor((rccross + 180)/360)
   let lowgain = rcdb[0]
   let lowph = rcph[0]
   echo "rectifier at 10 kHz: $&lowgain dB, phase $&lowph deg, crossover $&rcfc Hz"
