@@ -138,10 +138,14 @@ XRGA xp xm vss rppd w=4u l=14.50u b=0
 XRGB xm xn vss rppd w=4u l=14.50u b=0
 
 * HOLD AND RIPPLE FILTER
+* Rhold puts 400 mVpp 0.36 dB above 849 mV at typical. The gain stage's input
+* capacitance grows on the high-gain codes and the rectifier loses a little at
+* small inputs, so 36 mVpp on code 1111 reads 0.47 dB low against the 400 mVpp
+* reading. The offset splits that error between the two ends of the range.
 * Most of the 80 ns is in the filter. Large filter resistors with a small Chold
 * give the least ripple for a given time constant, and the filter capacitors
 * count in the hold pole as well.
-XRH hold vss vss rppd w=1u l=134.85u b=0
+XRH hold vss vss rppd w=1u l=140.55u b=0
 XCH hold vss cap_cmim w=16.3u l=16.3u
 XMCL hold clear vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRF1 hold filt vss rppd w=1u l=116.1u b=0
