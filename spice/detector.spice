@@ -9,6 +9,9 @@ XZN gn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XZM mid enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZI in enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XZO oc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZD o en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZK gk enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZQ q enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * STACK START-UP
 * Alone, the 0.05 uA stack takes several microseconds to charge gn and XCS
@@ -76,6 +79,7 @@ XMZ7 cp enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMZ8 cn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPZ3 lp en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPZ4 ln en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPZ5 pc en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS
 XMB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA reference
@@ -134,10 +138,14 @@ XRGA xp xm vss rppd w=4u l=14.50u b=0
 XRGB xm xn vss rppd w=4u l=14.50u b=0
 
 * HOLD AND RIPPLE FILTER
+* Rhold puts 400 mVpp 0.36 dB above 849 mV at typical. The gain stage's input
+* capacitance grows on the high-gain codes and the rectifier loses a little at
+* small inputs, so 36 mVpp on code 1111 reads 0.47 dB low against the 400 mVpp
+* reading. The offset splits that error between the two ends of the range.
 * Most of the 80 ns is in the filter. Large filter resistors with a small Chold
 * give the least ripple for a given time constant, and the filter capacitors
 * count in the hold pole as well.
-XRH hold vss vss rppd w=1u l=134.85u b=0
+XRH hold vss vss rppd w=1u l=140.55u b=0
 XCH hold vss cap_cmim w=16.3u l=16.3u
 XMCL hold clear vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRF1 hold filt vss rppd w=1u l=116.1u b=0
