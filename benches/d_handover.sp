@@ -1,0 +1,106 @@
+Gain stage: output common-mode step when the three degeneration switches change together, 71 MHz input, through the switch drivers
+.include ../spice/input_bias.spice
+.include ../spice/pga_core.spice
+.include ../spice/switch_driver.spice
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddi vddi 0 {vdd}
+Ven en 0 {vdd}
+Ibias1 0 ibi 10u
+Ibias2 0 ibp 10u
+
+* 0.4 VPP AT 71 MHZ, 500 OHM A SIDE
+Vsp sp 0 dc 0 sin(0 0.1 71Meg)
+Vsn sn 0 dc 0 sin(0 -0.1 71Meg)
+Rsp sp inp 500
+Rsn sn inn 500
+
+* DEVICE UNDER TEST
+Xin vddi 0 inp inn gp gn ibi en input_bias
+Cdp gp 0 150f $ detector input
+Cdn gn 0 150f
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Clp outp 0 150f
+Cln outn 0 150f
+
+* GAIN CODE 0 TO 6 AT 300 NS AND BACK AT 700 NS
+Vd din 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
+Xdrv0 vdd 0 din sd0 sd0b switch_driver
+Xdrv1 vdd 0 din sd1 sd1b switch_driver
+Xdrv2 vdd 0 din sd2 sd2b switch_driver
+Vsk sk 0 0
+Vskb skb 0 {vdd}
+
+.control
+save v(outp) v(outn)
+tran 50p 1000n 0 50p
+
+* ONE-PERIOD AVERAGE
+* The running integral differenced over one 71 MHz period gives the average
+* that ends at each sample.
+linearize v(outp) v(outn)
+let cm = (v(outp) + v(outn))/2
+let dt = time[1] - time[0]
+let n = floor(1/71e6/dt + 0.5)
+let period = n*dt
+let run = integ(cm)
+let last = length(cm) - 1
+let avg = (run[n,last] - run[0,last-n])/period
+let tavg = time[n,last]
+
+* EXCURSIONS AGAINST THE SETTLED LEVEL BEFORE EACH CHANGE
+let up = 0
+let down = 0
+let base_up = 0
+let base_down = 0
+let count_up = 0
+let count_down = 0
+let i = 0
+while i < length(avg)
+  if tavg[i] > 200n
+    if tavg[i] <= 300n
+      let base_up = base_up + avg[i]
+      let count_up = count_up + 1
+    end
+  end
+  if tavg[i] > 600n
+    if tavg[i] <= 700n
+      let base_down = base_down + avg[i]
+      let count_down = count_down + 1
+    end
+  end
+  let i = i + 1
+end
+let base_up = base_up/count_up
+let base_down = base_down/count_down
+let i = 0
+while i < length(avg)
+  if tavg[i] > 300n
+    if tavg[i] <= 700n
+      let e = abs(avg[i] - base_up)
+      if e > up
+        let up = e
+      end
+    end
+  end
+  if tavg[i] > 700n
+    let e = abs(avg[i] - base_down)
+    if e > down
+      let down = e
+    end
+  end
+  let i = i + 1
+end
+let up_mv = up*1e3
+let down_mv = down*1e3
+let cm0 = base_up
+let cm1 = base_down
+let settle = (base_down - base_up)*1e3
+echo "cm_code0_v = $&cm0"
+echo "cm_code6_v = $&cm1"
+echo "cm_static_step_mv = $&settle"
+echo "cm_step_d_on_mv = $&up_mv"
+echo "cm_step_d_off_mv = $&down_mv"
+.endc
+.end

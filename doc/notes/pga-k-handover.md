@@ -50,4 +50,11 @@ The remaining step, from `signoff sim benches/blocks.toml k_handover
 | fast_hot | 7.7 | 7.4 |
 
 The overlap of the pass devices at k down is still there, and the bypass
-capacitors take its charge. The whole-circuit step_up was not rerun.
+capacitors take its charge.
+
+In the whole-circuit step_up at typical, the code ran 1111, 0001, 0000 in
+mismatch sample 1. From the outputs of that run (signoff's run deck with the
+outputs written out, run again by `ngspice -b`, schematic), the k change at
+1440 ns moved the one-period average by 42 mV. It came 94 ns after the three
+d bits fell, which moved it by 270 mV, and that step had not settled (see
+the note on the degeneration switch step).
