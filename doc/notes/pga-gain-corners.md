@@ -54,7 +54,8 @@ account for about 0.15 dB.
 
 - Every degeneration switch is eight times wider (40 um per um of resistor
   width). The switches sit at the null of the differential signal, so their
-  capacitance costs no differential bandwidth. XMD0 is now 23 Ohm at typical.
+  capacitance costs little differential bandwidth. XMD0 is now 23 Ohm at
+  typical.
 - The cascode bias XMCB feeds its 20 uA through two 654 Ohm rppd into the two
   R0 midpoints, which carry the common mode of X, instead of into an rppd to
   VSS. dfp - X now stays within -6 to +36 mV over the nine corners.
