@@ -1,0 +1,82 @@
+# Detector scale with the macro's load
+
+The detector read 0.55 dB lower in the whole circuit than in its block bench,
+and 0.56 dB low at fast_hot (797 mV at 400 mVpp against 849 mV). Both come
+from effects that no resistor ratio sets.
+
+## Block bench against the macro
+
+The block bench loaded gp and gn with 100 fF for the gain stage and vhold with
+240 fF, and fed the bias from an ideal 10 uA source. The detector benches now
+include a common harness that connects the detector exactly as the macro
+does: input_bias and pga_core on gp and gn with 150 fF on each output, the
+bias block's cascoded output for ibias, and vhold into the four comparators
+with the ladder and reference mux. Each level runs on its own gain code,
+applied 0.2 us after the step as the code register would.
+
+At 400 mVpp (code 0000) the reading moved by -0.13 dB, but at 36 mVpp (code
+1111) by -0.49 dB. The gate swing itself is lower: M1 of the gain stage
+follows its gate less well on the high-gain codes, where its source sees the
+low degeneration, so its gate capacitance is less bootstrapped and the input
+coupling divides more. The gate swing accounts for -0.46 of the -0.49 dB at
+36 mVpp (typical), and for -0.16 of the -0.18 dB between the two loads at
+400 mVpp at fast_hot. The rest (bias block, comparator load) was not split
+further.
+
+The whole circuit gives the same reading as the harness. At typical, 400 mVpp
+and code 0000 read 835.3 mV in a whole-macro run (a scratch deck on
+benches/mintide_harness.spice, 1.2 us) against 836.9 mV in the harness, both before the Rhold change below (-0.02 dB).
+
+## Corners
+
+A 400 mVpp and a 36 mVpp scratch deck on the harness (0.6 us each) split the
+reading into the gate swing against the source, the FVF's X/G gain (alpha),
+the signal copy against the degeneration current, and the rectified mean
+against the copy's peak over pi. Schematic, before the Rhold change below:
+
+| corner | vhold at 400 mVpp (mV) | gate / source | alpha | copy | rectifier | vhold at 36 mVpp (mV) | gate / source | rectifier |
+|---|---|---|---|---|---|---|---|---|
+| typical | 836.9 | 0.910 | 0.794 | 1.001 | 1.005 | 71.28 | 0.876 | 0.970 |
+| slow_cold | 866.3 | 0.920 | 0.805 | 1.011 | 1.003 | 75.27 | 0.894 | 0.981 |
+| slow_hot | 830.0 | 0.918 | 0.776 | 0.993 | 1.016 | 74.92 | 0.884 | 1.048 |
+| fast_hot | 781.0 | 0.895 | 0.767 | 0.982 | 1.004 | 65.66 | 0.848 | 0.969 |
+
+At fast_hot against typical the 400 mVpp reading loses 0.30 dB in alpha
+(body effect and the FVF's source resistance against the degeneration), 0.14
+dB in the input coupling (cap_cmim at bcs against the MOS gate capacitance)
+and 0.16 dB in the signal copy, whose M2 carries part of the degeneration
+current through its output conductance because its drain is X. At 36 mVpp the
+coupling on code 1111 loses another 0.3 dB and the rectifier 0.3 dB. The
+resistor ratio Rhold/Rdeg moves by under 0.03 dB over the four corners.
+
+Alpha and the input coupling act on the gain stage in the same way, and its
+gain at fast_hot is 0.33 dB low on code 0 and 0.95 dB low on code 7 (gain
+bench, schematic). A detector that reads low selects more gain, so at the
+code boundaries these shared parts largely cancel in the output amplitude.
+
+## Rhold
+
+Rhold was raised by 4.2 % (l = 140.55 um), which puts 400 mVpp 0.36 dB above
+849 mV at typical and splits the typical 36 mVpp error between the two ends.
+The readings against the nominal 849 mV and 76.4 mV are below. slow_cold and
+fast_hot are from the detector_mismatch bench without mismatch on the present
+netlist (`signoff sim benches/blocks.toml detector_mismatch --corner CORNER`,
+schematic). typical and slow_hot are the scratch-deck readings above scaled by
+the new Rhold, which at fast_hot and slow_cold agreed with the direct runs
+within 0.03 dB.
+
+| corner | vhold at 400 mVpp (mV) | against 849 mV (dB) | vhold at 36 mVpp (mV) | against 76.4 mV (dB) |
+|---|---|---|---|---|
+| typical | 872.3 | +0.23 | 74.30 | -0.24 |
+| slow_cold | 902.6 | +0.53 | 78.71 | +0.26 |
+| slow_hot | 865.1 | +0.16 | 78.09 | +0.19 |
+| fast_hot | 814.1 | -0.37 | 68.27 | -0.98 |
+
+The scale cannot be held within 0.3 dB of 849 mV at the four corners by the
+detector alone. What is reachable without touching the gain stage is +0.53 to
+-0.98 dB, set by alpha, the input coupling and the rectifier at 36 mVpp. The
+threshold budget carries these measured figures.
+
+detector_transfer was not rerun after the Rhold change. Before it, with the
+harness at typical, tau was 88.4 ns, attack 147 ns, decay 263 ns and the
+ripple 0.35 mVpp. Tau scales with Rhold, so about 92 ns is expected.

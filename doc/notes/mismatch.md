@@ -1,0 +1,36 @@
+# Mismatch figures
+
+Every figure here is from the schematic with the kit's mismatch models and
+fixed seeds. A sample is one run. In the comparator bench each of the thirty
+instances in a run draws its own mismatch, so one run gives thirty offsets.
+
+## Comparator
+
+comparator_offset bench: thirty comparators at the 90 mV tap behind 29 kOhm,
+inp ramped at 2 mV/us up and down across the tap. The offset is the centre of
+each instance's rising and falling trips, and the hysteresis their
+difference. Two runs at each corner give sixty instances
+(`signoff sim benches/blocks.toml comparator_offset --corner CORNER --samples 2 --seed 1`).
+The statistics were computed from the sixty pairs of trips in the run logs.
+
+| corner | offset mean (mV) | offset sigma (mV) | 3 sigma (mV) | 3 sigma at 90 mV (dB) | hysteresis mean, min, max (mV) |
+|---|---|---|---|---|---|
+| typical | -0.10 | 1.59 | 4.76 | 0.45 | 2.22, 1.84, 2.57 |
+| slow_cold | -0.41 | 1.52 | 4.56 | 0.43 | 1.77, 1.40, 2.11 |
+| slow_hot | -0.48 | 1.56 | 4.67 | 0.44 | 2.60, 2.26, 2.93 |
+| fast_hot | +0.39 | 1.64 | 4.91 | 0.46 | 2.90, 2.57, 3.27 |
+
+No instance failed to trip. The comparator_trip bench was not run with
+samples, because the offset bench gives six times the draws in fewer runs.
+The smallest hysteresis, 1.40 mV at slow_cold, sets the ripple limit at vhold
+to 0.70 mVpp.
+
+## Detector
+
+detector_mismatch bench on the macro's load (the detector harness): 36 mVpp
+on code 1111, then 400 mVpp on code 0000, each level averaged over ten periods
+at its end. The reading at 36 mVpp is given against its nominal 76.4 mV
+(849 mV times 0.09) and against the same run's 400 mVpp reading
+(`signoff sim benches/blocks.toml detector_mismatch --corner typical --samples 10 --seed 1`).
+
+DETECTOR_TABLE

@@ -1,0 +1,68 @@
+# Threshold budget at the 90 mV tap
+
+The lowest boundary (-19.5 dB, between the 18 and 21 dB codes) is where every
+millivolt of error weighs most. Its trip is set by comparator h3 against tap
+t0 while d = 111, with the gain stage on code 0111 or 1111. The output limits
+leave 1.42 dB for errors on the high side and 1.60 dB on the low side.
+
+## Items
+
+Each item below was measured on the schematic at the four corners, and the worst
+corner is named.
+
+| item | worst high-side figure | corner | run |
+|---|---|---|---|
+| comparator offset, 3 sigma | 0.46 dB (sigma 1.64 mV) | fast_hot | comparator_offset, 2 samples of 30 instances |
+| comparator centre | 0.04 dB (+0.39 mV) | fast_hot | comparator_offset |
+| hysteresis, half | 0.14 dB (1.45 mV) | fast_hot | comparator_offset |
+| ladder, t0 against 90 mV | 0.03 dB | slow_hot | ladder_taps |
+| detector scale and proportionality at 36 mVpp | 0.96 dB low | fast_hot | harness scratch decks, scaled to the present Rhold |
+| detector mismatch, 3 sigma at 36 mVpp | DM3S dB | typical | detector_mismatch, 10 samples |
+| gain, codes 0111 and 1111 | 0.55 dB high | slow_cold | gain |
+
+Commands (schematic):
+`signoff sim benches/blocks.toml comparator_offset --corner CORNER --samples 2 --seed 1`,
+`signoff sim benches/blocks.toml ladder_taps --corner CORNER`,
+`signoff sim benches/blocks.toml detector_mismatch --corner typical --samples 10 --seed 1`,
+`signoff sim signoff/mintide.toml gain --corner CORNER`.
+The detector readings are in the note on the detector scale with the macro's
+load.
+
+Added linearly with each item at its own worst corner the sum is WORSTSUM dB,
+which does not close against 1.42 dB.
+
+## Per corner
+
+The corners do not meet at one worst case. The detector reads low exactly
+where the gain stage's gain is low, because both lose the same FVF gain alpha
+and the same input coupling. A low reading selects more gain, so the two
+cancel in part at the boundary. Added with their signs at each corner
+(positive raises the output):
+
+| corner | comparator, centre and hysteresis | ladder | detector | detector mismatch | gain | high side | low side |
+|---|---|---|---|---|---|---|---|
+| typical | 0.56 | 0.03 | +0.24 | DM3S | +0.11 | HS_T | LS_T |
+| slow_cold | 0.52 | 0.03 | -0.23 | DM3S | +0.55 | HS_SC | LS_SC |
+| slow_hot | 0.56 | 0.03 | -0.19 | DM3S | -0.62 | HS_SH | LS_SH |
+| fast_hot | 0.64 | 0.03 | +0.96 | DM3S | -0.95 | HS_FH | LS_FH |
+
+The high side closes at every corner this way, and the low side is short at
+slow_hot by the gain stage's low gain there. The per-corner sum rests on the
+gain stage staying as it is: if the gain stage is corrected over temperature
+alone, the detector's 0.96 dB at fast_hot is no longer offset and the high
+side there rises to about FH_ALONE dB. Any correction of alpha or of the input
+coupling should therefore act on the detector's FVF as well, for example
+through the detector's own FVF current.
+
+## What is left
+
+- The detector's corner spread (+0.5 to -1.0 dB) comes from alpha, the input
+  coupling on the high-gain codes, the signal copy's output conductance and
+  the rectifier at small inputs, none of them a resistor ratio.
+- Halving the comparator offset needs input devices of four times the area,
+  which adds about 0.9 pF to vhold (75 fF a comparator today, from a scratch
+  AC run) and slows the n1 pole. The comparator delay is already 20 to 21 ns
+  at slow_hot against the 20 ns share of the attack budget. Raising the taps
+  and the detector scale together by 1.4 (t0 at 126 mV, t6 at 1.0 V, a
+  391-unit ladder) would cut the comparator items by 0.17 dB at no cost in
+  speed. Neither was done.
