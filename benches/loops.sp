@@ -21,9 +21,11 @@ Gain stage and detector: CMFB, FVF and rectifier loop gain and phase margin, cod
 * KILL VALUES FROM NETS
 * A third copy holds X+ at AC ground through a 0 V sense source and 1 F, and a
 * 1 A test current into M2's gate gives gm2 from i(sense)/v(gate) at 10 kHz.
-* The test current leaves through M1's output conductance into X, 5 % of gm2
-* in the gain stage, so it is added back. On the schematic the margins match a
-* device-probe kill within 0.05 deg at the four corners.
+* Nearly all of the test current leaves Y through M1's output conductance and
+* reaches the sense source, where it would read as 5 % of gm2 in the gain
+* stage, so it is taken out. On the schematic the margins match a device-probe
+* kill within 0.05 deg at the four corners. The rectifier's input device is
+* read by a probe, because the detector stays a schematic.
 
 .param k=0 d=0 gkill=0 gkill_det=0 gkill_rect=0
 
