@@ -121,14 +121,4 @@ XRCP vdd pcp vss rppd w=8u l=30.6u b=0
 XPCN outn vcp pcn vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XRCN vdd pcn vss rppd w=8u l=30.6u b=0
 
-* WIRE LOADS
-XCW1 xp vss cparasitic c=20f
-XCW2 xn vss cparasitic c=20f
-XCW3 yp vss cparasitic c=20f
-XCW4 yn vss cparasitic c=20f
-XCW5 outp vss cparasitic c=20f
-XCW6 outn vss cparasitic c=20f
-XCW7 cms vss cparasitic c=10f
-XCW8 vcp vss cparasitic c=10f
-
 .ends pga_core

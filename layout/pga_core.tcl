@@ -1,0 +1,502 @@
+# DEVICES
+# name, type, total w and l as in spice/pga_core.spice (um), fingers drawn in
+# each unit, units, nets (MOS d g s, resistor ends, capacitor top bottom).
+# MOS units are parallel copies; resistor units are equal series segments.
+# The mirror and input-pair units are narrower fingers than the netlist's so
+# that every group has an even count and can be placed symmetrically.
+set devices {
+    XPI    pmos  2     0.5   2 1  {enb en vdd}
+    XNI    nmos  1     0.5   2 1  {enb en vss}
+    XMZ0   nmos  1     0.5   2 1  {ibias enb vss}
+    XPZ1   pmos  1     0.5   2 1  {vbp en vdd}
+    XPZ2   pmos  1     0.5   2 1  {vcp en vdd}
+    XMZ3   nmos  1     0.5   2 1  {vcn enb vss}
+    XMZ4   nmos  1     0.5   2 1  {yp enb vss}
+    XMZ5   nmos  1     0.5   2 1  {yn enb vss}
+    XMZ6   nmos  1     0.5   2 1  {xp enb vss}
+    XMZ7   nmos  1     0.5   2 1  {xn enb vss}
+
+    XMB0   nmos  4     1     2 1  {ibias ibias nb0}
+    XRB0   rppd  0.5   57.5  - 2  {nb0 vss}
+    XMB1   nmos  8     1     2 1  {vbp ibias nb1}
+    XRB1   rppd  1     57.5  - 2  {nb1 vss}
+    XMB2   nmos  8     1     2 1  {tail ibias nb2}
+    XRB2   rppd  1     57.5  - 2  {nb2 vss}
+
+    XPB1   pmos  10    1     2 1  {vbp vbp pb1}
+    XRP1   rppd  0.5   76.8  - 4  {vdd pb1}
+    XPB2   pmos  10    1     2 1  {vcn vbp pb2}
+    XRP2   rppd  0.5   76.8  - 4  {vdd pb2}
+
+    XMCB   nmos  2.5   0.5   2 1  {vcn vcn ncb}
+    XRCB   rppd  0.5   47.35 - 2  {ncb vss}
+
+    XIBP   pmos  100   1     2 10 {yp vbp sip}
+    XRIP   rppd  5     76.8  - 4  {vdd sip}
+    XM1P   nmos  200   0.5   2 10 {yp gp xp}
+    XM2P   nmos  25    0.5   2 10 {xp yp vss}
+    XIBN   pmos  100   1     2 10 {yn vbp sin}
+    XRIN   rppd  5     76.8  - 4  {vdd sin}
+    XM1N   nmos  200   0.5   2 10 {yn gn xn}
+    XM2N   nmos  25    0.5   2 10 {xn yn vss}
+
+    XRD0A  rppd  2     11.82 - 1  {xp d0a}
+    XMD0   nmos  10    0.5   2 1  {d0a vdd d0b}
+    XRD0B  rppd  2     11.82 - 1  {d0b xn}
+    XRD1A  rppd  2     10.62 - 1  {xp d1a}
+    XMD1   nmos  10    0.5   2 1  {d1a sd0 d1b}
+    XRD1B  rppd  2     10.62 - 1  {d1b xn}
+    XRD2A  rppd  4     10.01 - 1  {xp d2a}
+    XMD2   nmos  20    0.5   2 1  {d2a sd1 d2b}
+    XRD2B  rppd  4     10.01 - 1  {d2b xn}
+    XRD3A  rppd  8     8.78  - 1  {xp d3a}
+    XMD3   nmos  40    0.5   4 1  {d3a sd2 d3b}
+    XRD3B  rppd  8     8.78  - 1  {d3b xn}
+
+    XMW1   nmos  2     0.5   2 1  {vcn sk vck}
+    XMW2   nmos  2     0.5   2 1  {vck skb vss}
+    XMW3   nmos  2     0.5   2 1  {vcn skb vckb}
+    XMW4   nmos  2     0.5   2 1  {vckb sk vss}
+
+    XM3FP  nmos  25    0.5   2 10 {dfp yp vss}
+    XMCFP  nmos  25    0.5   5 1  {outp vcn dfp}
+    XM3SP  nmos  10    0.5   2 4  {dsp yp vss}
+    XMCSP  nmos  10    0.5   2 1  {outp vck dsp}
+    XMKP   nmos  32    1     4 1  {dkp ibias rkp}
+    XRKP   rppd  4     57.5  - 2  {rkp vss}
+    XMCKP  nmos  10    0.5   2 1  {outp vckb dkp}
+    XM3FN  nmos  25    0.5   2 10 {dfn yn vss}
+    XMCFN  nmos  25    0.5   5 1  {outn vcn dfn}
+    XM3SN  nmos  10    0.5   2 4  {dsn yn vss}
+    XMCSN  nmos  10    0.5   2 1  {outn vck dsn}
+    XMKN   nmos  32    1     4 1  {dkn ibias rkn}
+    XRKN   rppd  4     57.5  - 2  {rkn vss}
+    XMCKN  nmos  10    0.5   2 1  {outn vckb dkn}
+
+    XRLP   rppd  2     19.1  - 2  {vdd outp}
+    XRLN   rppd  2     19.1  - 2  {vdd outn}
+    XMSP   nmos  68    1     8 1  {outp ibias rsp}
+    XRSP   rppd  8.5   57.5  - 2  {rsp vss}
+    XMSN   nmos  68    1     8 1  {outn ibias rsn}
+    XRSN   rppd  8.5   57.5  - 2  {rsn vss}
+
+    XRMP   rppd  1     96    - 4  {outp cms}
+    XRMN   rppd  1     96    - 4  {outn cms}
+    XRR1   rppd  0.5   144.1 - 5  {vdd cmref}
+    XRR2   rppd  0.5   144.1 - 5  {cmref rr1}
+    XRR3   rppd  0.5   144.1 - 5  {rr1 rr2}
+    XRR4   rppd  0.5   144.1 - 5  {rr2 rr3}
+    XMRS   nmos  10    0.5   2 1  {rr3 en vss}
+    XCR    cmim  18.3  18.3  - 1  {cmref vss}
+    XME1   nmos  10    1     2 2  {oa cms tail}
+    XME2   nmos  10    1     2 2  {vcp cmref tail}
+    XPE1   pmos  5     0.5   2 1  {oa oa pe1}
+    XRE1   rppd  0.5   30.6  - 2  {vdd pe1}
+    XPE2   pmos  5     0.5   2 1  {vcp oa pe2}
+    XRE2   rppd  0.5   30.6  - 2  {vdd pe2}
+    XCC    cmim  25.8  25.8  - 1  {vcp vdd}
+    XPCP   pmos  80    0.5   8 1  {outp vcp pcp}
+    XRCP   rppd  8     30.6  - 2  {vdd pcp}
+    XPCN   pmos  80    0.5   8 1  {outn vcp pcn}
+    XRCN   rppd  8     30.6  - 2  {vdd pcn}
+
+    DM1    nmos  40    0.5   2 2  {vss vss vss}
+    DM2    nmos  10    0.5   2 4  {vss vss vss}
+    DME    nmos  10    1     2 2  {vss vss vss}
+    DIB    pmos  20    1     2 2  {vdd vdd vdd}
+    DRL1   rppd  2     9.55  - 1  {vss vss}
+    DRL2   rppd  2     9.55  - 1  {vss vss}
+}
+
+# FLOORPLAN
+# Rows from the bottom, each centred on the line between the two halves
+# (the P half on the left). A name stands for the device's next unit.
+set rows {
+    {XRSP XRSP XRKP XRKP XRB1 XRB1 XRCB XRCB XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
+    {XMSP XMKP XMB1 XMZ0 XMCB XMB0 XMB2 XMKN XMSN}
+    {XMCFP XMCSP XMCKP XMW1 XMW2 XMW3 XMW4 XMCKN XMCSN XMCFN}
+    {DM2 XM2P XM2N XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N
+     XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N XM3FP XM3FN DM2}
+    {DM2 XM3FN XM3FP XM2N XM2P XM3SN XM3SP XM3FN XM3FP XM2N XM2P XM3FN XM3FP
+     XM3SN XM3SP XM2N XM2P XM3FN XM3FP XM2N XM2P XM3FN XM3FP XM2N XM2P DM2}
+    {XMZ6 XRD3A XRD2A XRD1A XRD0A XMD1 XMD3 XMD2 XMD0 XRD0B XRD1B XRD2B XRD3B XMZ7}
+    {XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
+     XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
+    {XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
+     XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
+    {XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
+    {XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2}
+    {XRCP XRCP XRE1 XRE1 XRE2 XRE2 XRCN XRCN}
+    {DRL1 XRLP XRLN XRMP XRMN XRMN XRMP XRMP XRMN XRMN XRMP XRLN XRLP DRL2}
+    {XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4
+     XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4}
+    {XNI XMRS DME XME1 XME2 XME2 XME1 DME XMZ3}
+    {XCR XCC}
+}
+
+set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
+set power {vdd vss}
+
+# RULES (um)
+set grid      0.005
+set gap       1.2     ;# ring to ring between units
+set margin    0.9     ;# unit edge to the first track
+set wire      0.2
+set rail      0.6     ;# width of vdd and vss tracks and trunks
+set space     0.24
+set endcap    0.15
+
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {x1 y1 x2 y2 layer} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {x y size layer} {
+    set half [expr {$size / 2.0}]
+    rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $layer
+}
+
+proc width_of {net} {
+    global power wire rail
+    if {[lsearch $power $net] >= 0} {return $rail}
+    return $wire
+}
+
+# DEVICE GEOMETRY
+# Half sizes of the generator's fixed box and the terminal points, taken from
+# the sg13g2 generators: gate pitch l + 0.38, rings 0.51 beside the outer
+# contacts and 0.59 past the finger ends, rppd heads 0.28 past the body.
+# The last two values are the clearance beside the fixed box and below it.
+proc shape {type w l fingers units} {
+    if {$type eq "cmim"} {
+        return [list [expr {$w / 2.0 + 0.6}] [expr {$l / 2.0 + 0.6}] $w $l 0.0 3.8]
+    }
+    if {$type eq "rppd"} {
+        set segment [expr {$l / $units}]
+        return [list [expr {$w / 2.0 + 0.56}] [expr {$segment / 2.0 + 0.99}] $w $segment 0.0 0.0]
+    }
+    set finger [expr {double($w) / ($fingers * $units)}]
+    set pitch [expr {$l + 0.38}]
+    set side [expr {$type eq "pmos" ? 0.6 : 0.0}]
+    return [list [expr {$fingers * $pitch / 2.0 + 0.51}] [expr {$finger / 2.0 + 0.59}] $finger $l $side 0.0]
+}
+
+# Terminal list: net, x, y, direction, first layer
+proc terminals {type x y shape fingers nets} {
+    lassign $shape hx hy w l
+    set found {}
+    switch $type {
+        nmos - pmos {
+            lassign $nets drain gate source
+            set body [expr {$type eq "nmos" ? "vss" : "vdd"}]
+            set pitch [expr {$l + 0.38}]
+            set reach [expr {$w / 2.0 - 0.075}]
+            for {set i 0} {$i <= $fingers} {incr i} {
+                set xs [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+                if {$i % 2} {
+                    lappend found [list $drain $xs [expr {$y + $reach}] up metal2]
+                } else {
+                    lappend found [list $source $xs [expr {$y - $reach}] down metal2]
+                }
+            }
+            lappend found [list $gate [expr {$x + (0.5 - $fingers / 2.0) * $pitch}] \
+                    [expr {$y + $w / 2.0 + 0.22}] up metal1]
+            lappend found [list $body [expr {$x - $hx}] [expr {$y - $hy}] down metal1]
+        }
+        rppd {
+            lassign $nets top bottom
+            set head [expr {$l / 2.0 + 0.28}]
+            lappend found [list $top $x [expr {$y + $head}] up metal2]
+            lappend found [list $bottom $x [expr {$y - $head}] down metal2]
+            lappend found [list vss [expr {$x - $hx}] [expr {$y - $hy}] down metal1]
+        }
+        cmim {
+            lassign $nets top bottom
+            set edge [expr {$y - $hy}]
+            lappend found [list $top [expr {$x - $hx + 2.0}] [expr {$edge - 2.6}] down metal6]
+            lappend found [list $bottom [expr {$x + $hx - 0.5}] [expr {$edge - 0.6}] down metal5]
+        }
+    }
+    return $found
+}
+
+# UNITS
+# Every occurrence in the floorplan takes the next unit of its device.
+array set device {}
+foreach {name type w l fingers units nets} $devices {
+    set device($name) [list $type $w $l $fingers $units $nets]
+    set used($name) 0
+}
+
+set placed {}
+set rowhalf {}
+set rowindex 0
+foreach row $rows {
+    set widths {}
+    set total 0.0
+    set half 0.0
+    foreach name $row {
+        lassign $device($name) type w l fingers units nets
+        lassign [shape $type $w $l $fingers $units] hx hy wf lf side below
+        lappend widths [expr {$hx + $side}]
+        set total [expr {$total + 2 * ($hx + $side) + $gap}]
+        set half [expr {max($half, $hy + $below)}]
+    }
+    lappend rowhalf $half
+    set x [expr {-($total - $gap) / 2.0}]
+    foreach name $row hx $widths {
+        lassign $device($name) type w l fingers units nets
+        incr used($name)
+        set x [expr {$x + $hx}]
+        lappend placed [list $rowindex $name $used($name) [snap $x]]
+        set x [expr {$x + $hx + $gap}]
+    }
+    incr rowindex
+}
+
+foreach name [array names used] {
+    set units [lindex $device($name) 4]
+    if {$used($name) != $units} {
+        error "$name has $units units in the table and $used($name) in the floorplan"
+    }
+}
+
+# Series segments get inner nets name_1, name_2 and so on.
+proc unit_nets {name index} {
+    global device
+    lassign $device($name) type w l fingers units nets
+    if {$type ne "rppd" || $units == 1} {return $nets}
+    lassign $nets first last
+    set top [expr {$index == 1 ? $first : "${name}_[expr {$index - 1}]"}]
+    set bottom [expr {$index == $units ? $last : "${name}_$index"}]
+    return [list $top $bottom]
+}
+
+# TRACKS
+# Channel c lies under row c: its lower group takes the upward terminals of
+# row c-1, its upper group the downward terminals of row c. One track per net
+# in each group.
+set count [llength $rows]
+set pins {}
+foreach entry $placed {
+    lassign $entry row name index x
+    lassign $device($name) type w l fingers units nets
+    set s [shape $type $w $l $fingers $units]
+    foreach pin [terminals $type $x 0.0 $s $fingers [unit_nets $name $index]] {
+        lassign $pin net px py direction layer
+        if {$direction eq "up"} {
+            set key "[expr {$row + 1}] low $net"
+        } else {
+            set key "$row high $net"
+        }
+        lappend pins [list $key $row $px $py $direction $layer $net]
+        lappend span($key) $px
+    }
+}
+
+foreach key [array names span] {
+    lassign $key channel group net
+    lappend groups($channel,$group) $net
+    lappend keys($net) $key
+}
+
+# TRUNKS
+# A net with tracks in more than one group gets a Metal4 trunk, placed near
+# the middle of its pins and clear of the other trunks.
+set trunks {}
+foreach net [lsort [array names keys]] {
+    if {[llength $keys($net)] < 2} continue
+    set xs {}
+    set low 1e9
+    set high -1e9
+    foreach key $keys($net) {
+        set xs [concat $xs $span($key)]
+        set low [expr {min($low, [lindex $key 0])}]
+        set high [expr {max($high, [lindex $key 0])}]
+    }
+    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set step 0.5
+    for {set try 0} {$try < 400} {incr try} {
+        set offset [expr {($try % 2 ? -1 : 1) * (($try + 1) / 2) * $step}]
+        set candidate [expr {round(($mean + $offset) / $step) * $step}]
+        set clear 1
+        foreach other $trunks {
+            lassign $other onet ox olow ohigh
+            set need [expr {([width_of $net] + [width_of $onet]) / 2.0 + $space}]
+            if {abs($ox - $candidate) < $need && $olow <= $high && $ohigh >= $low} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} break
+    }
+    lappend trunks [list $net $candidate $low $high]
+    set trunkx($net) $candidate
+    foreach key $keys($net) {lappend span($key) $candidate}
+}
+
+# HEIGHTS
+# Tracks are stacked from the bottom of each channel; the two groups are kept
+# apart so that wires from above and below never meet.
+set y 0.0
+for {set c 0} {$c <= $count} {incr c} {
+    set y [expr {$y + $margin}]
+    foreach group {low high} {
+        if {![info exists groups($c,$group)]} continue
+        set previous 0.0
+        foreach net [lsort $groups($c,$group)] {
+            set half [expr {[width_of $net] / 2.0}]
+            set y [expr {$y + $previous + $half + $space}]
+            set tracky($c,$group,$net) [snap $y]
+            set previous $half
+        }
+        set y [expr {$y + $previous + 0.4}]
+    }
+    set y [expr {$y + $margin}]
+    if {$c < $count} {
+        set half [lindex $rowhalf $c]
+        set rowy($c) [snap [expr {$y + $half}]]
+        set y [expr {$y + 2 * $half}]
+    }
+}
+
+# DRAWING
+load pga_core
+select top cell
+tech unlock *
+
+set unitname {}
+foreach entry $placed {
+    lassign $entry row name index x
+    lassign $device($name) type w l fingers units nets
+    lassign [shape $type $w $l $fingers $units] hx hy wf lf
+    set y $rowy($row)
+    box [snap [expr {$x - $hx}]]um [snap [expr {$y - $hy}]]um [snap [expr {$x - $hx}]]um [snap [expr {$y - $hy}]]um
+    set instance ${name}_$index
+    switch $type {
+        nmos - pmos {
+            magic::gencell sg13g2::sg13_hv_$type $instance w $wf l $lf nf $fingers \
+                    guard 1 viagate 0 conn_gates 1
+        }
+        rppd {
+            magic::gencell sg13g2::rppd $instance w $wf l [snap $lf] bar 0
+        }
+        cmim {
+            magic::gencell sg13g2::cap_cmim $instance w $wf l $lf
+        }
+    }
+}
+select clear
+
+# Capacitor tabs: the top plate leaves on TopMetal1 to a TopVia1, the bottom
+# plate on a Metal5 tongue.
+foreach entry $placed {
+    lassign $entry row name index x
+    lassign $device($name) type w l fingers units nets
+    if {$type ne "cmim"} continue
+    lassign [shape $type $w $l $fingers $units] hx hy
+    set y $rowy($row)
+    set edge [expr {$y - $hy}]
+    set xt [expr {$x - $hx + 2.0}]
+    rect [expr {$xt - 1.0}] [expr {$edge - 3.4}] [expr {$xt + 1.0}] [expr {$edge + 2.5}] metal6
+    rect [expr {$xt - 0.6}] [expr {$edge - 3.2}] [expr {$xt + 0.6}] [expr {$edge - 2.0}] metal5
+    square $xt [expr {$edge - 2.6 + 0.0}] 0.62 via5
+    set xb [expr {$x + $hx - 0.5}]
+    rect [expr {$xb - 0.5}] [expr {$edge - 1.2}] [expr {$xb + 0.5}] [expr {$edge + 0.5}] metal5
+}
+
+# Pins down or up to their tracks, with the vias that each first layer needs
+foreach pin $pins {
+    lassign $pin key row px py direction layer net
+    lassign $key channel group
+    set ty $tracky($channel,$group,$net)
+    set py [expr {$py + $rowy($row)}]
+    switch $layer {
+        metal1 {
+            rect [expr {$px - 0.15}] [expr {$py - 0.11}] [expr {$px + 0.15}] [expr {$py + 0.11}] metal1
+            square $px $py 0.2 via1
+        }
+        metal5 {
+            square $px $py 0.2 via4
+            square $px $py 0.4 metal4
+            square $px $py 0.2 via3
+            square $px $py 0.4 metal3
+            square $px $py 0.2 via2
+        }
+        metal6 {
+            square $px [expr {$py + 0.0}] 0.2 via4
+            square $px $py 0.4 metal4
+            square $px $py 0.2 via3
+            square $px $py 0.4 metal3
+            square $px $py 0.2 via2
+        }
+    }
+    if {$direction eq "up"} {
+        rect [expr {$px - 0.1}] [expr {$py - $endcap}] [expr {$px + 0.1}] [expr {$ty + $endcap}] metal2
+    } else {
+        rect [expr {$px - 0.1}] [expr {$ty - $endcap}] [expr {$px + 0.1}] [expr {$py + $endcap}] metal2
+    }
+    square $px $ty 0.2 via2
+}
+
+# Tracks on Metal3, at least 1 um long for the minimum area
+foreach key [array names span] {
+    lassign $key channel group net
+    set ty $tracky($channel,$group,$net)
+    set half [expr {[width_of $net] / 2.0}]
+    set left [expr {[tcl::mathfunc::min {*}$span($key)] - $endcap}]
+    set right [expr {[tcl::mathfunc::max {*}$span($key)] + $endcap}]
+    if {$right - $left < 1.0} {set right [expr {$left + 1.0}]}
+    rect $left [expr {$ty - $half}] $right [expr {$ty + $half}] metal3
+}
+
+# Trunks on Metal4, with a via on each of their tracks
+foreach trunk $trunks {
+    lassign $trunk net tx
+    set half [expr {[width_of $net] / 2.0}]
+    set ys {}
+    foreach key $keys($net) {
+        lassign $key channel group
+        set ty $tracky($channel,$group,$net)
+        lappend ys $ty
+        square $tx $ty [width_of $net] via3
+    }
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half - 0.05}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + $half + 0.05}]
+    rect [expr {$tx - $half}] $bottom [expr {$tx + $half}] $top metal4
+}
+
+# PORTS
+foreach net $ports {
+    if {[info exists trunkx($net)]} {
+        set key [lindex $keys($net) 0]
+        lassign $key channel group
+        set ty $tracky($channel,$group,$net)
+        set tx $trunkx($net)
+        set half [expr {[width_of $net] / 2.0}]
+        box [snap [expr {$tx - $half}]]um [snap [expr {$ty - $half}]]um [snap [expr {$tx + $half}]]um [snap [expr {$ty + $half}]]um
+        label $net c metal4
+    } else {
+        set key [lindex $keys($net) 0]
+        lassign $key channel group
+        set ty $tracky($channel,$group,$net)
+        set x [tcl::mathfunc::min {*}$span($key)]
+        set half [expr {[width_of $net] / 2.0}]
+        box [snap $x]um [snap [expr {$ty - $half}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$ty + $half}]]um
+        label $net c metal3
+    }
+    port make
+}
+
+# OUTPUT
+select top cell
+set area [box values]
+puts "pga_core box (um): $area"
+file mkdir build/gds
+gds write build/gds/pga_core.gds
+quit -noprompt
