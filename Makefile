@@ -3,15 +3,28 @@
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test test-rtl signoff demo blocks clean
+.PHONY: all rtl layout test test-rtl signoff demo blocks clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/sequencer
 
 $(BUILD)/sequencer: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/gds/pga_core.gds
+
+$(BUILD)/gds/pga_core.gds: layout/pga_core.tcl layout/extblock.py
+	mkdir -p $(BUILD)/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pga_core.tcl > $(BUILD)/gds/pga_core.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
 
 $(BUILD)/sequencer_tb: rtl/sequencer.sv tests/sequencer_tb.sv
 	mkdir -p $(BUILD)

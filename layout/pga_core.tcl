@@ -122,7 +122,7 @@ set rows {
     {XMZ6 XRD3A XRD2A XRD1A XRD0A XMD1 XMD3 XMD2 XMD0 XRD0B XRD1B XRD2B XRD3B XMZ7}
     {XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
      XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
-    {XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
+    {flip XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
      XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
     {XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
     {XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2}
@@ -136,6 +136,8 @@ set rows {
 
 set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
 set power {vdd vss}
+set left_signals {yp xp gp outp}   ;# kept apart from the other tracks
+set right_signals {yn xn gn outn}
 
 # RULES (um)
 set grid      0.005
@@ -144,6 +146,7 @@ set margin    0.9     ;# unit edge to the first track
 set wire      0.2
 set rail      0.6     ;# width of vdd and vss tracks and trunks
 set space     0.24
+set wide      1.2     ;# beside the signal tracks of the two halves
 set endcap    0.15
 
 proc snap {value} {
@@ -187,7 +190,7 @@ proc shape {type w l fingers units} {
 }
 
 # Terminal list: net, x, y, direction, first layer
-proc terminals {type x y shape fingers nets} {
+proc terminals {type x y shape fingers nets flip} {
     lassign $shape hx hy w l
     set found {}
     switch $type {
@@ -198,10 +201,12 @@ proc terminals {type x y shape fingers nets} {
             set reach [expr {$w / 2.0 - 0.075}]
             for {set i 0} {$i <= $fingers} {incr i} {
                 set xs [expr {$x + ($i - $fingers / 2.0) * $pitch}]
-                if {$i % 2} {
-                    lappend found [list $drain $xs [expr {$y + $reach}] up metal2]
+                if {($i + $flip) % 2} {
+                    set net [expr {$i % 2 ? $drain : $source}]
+                    lappend found [list $net $xs [expr {$y + $reach}] up metal2]
                 } else {
-                    lappend found [list $source $xs [expr {$y - $reach}] down metal2]
+                    set net [expr {$i % 2 ? $drain : $source}]
+                    lappend found [list $net $xs [expr {$y - $reach}] down metal2]
                 }
             }
             lappend found [list $gate [expr {$x + (0.5 - $fingers / 2.0) * $pitch}] \
@@ -235,8 +240,12 @@ foreach {name type w l fingers units nets} $devices {
 
 set placed {}
 set rowhalf {}
+set rowflip {}
 set rowindex 0
 foreach row $rows {
+    set flip [expr {[lindex $row 0] eq "flip"}]
+    if {$flip} {set row [lrange $row 1 end]}
+    lappend rowflip $flip
     set widths {}
     set total 0.0
     set half 0.0
@@ -287,7 +296,7 @@ foreach entry $placed {
     lassign $entry row name index x
     lassign $device($name) type w l fingers units nets
     set s [shape $type $w $l $fingers $units]
-    foreach pin [terminals $type $x 0.0 $s $fingers [unit_nets $name $index]] {
+    foreach pin [terminals $type $x 0.0 $s $fingers [unit_nets $name $index] [lindex $rowflip $row]] {
         lassign $pin net px py direction layer
         if {$direction eq "up"} {
             set key "[expr {$row + 1}] low $net"
@@ -341,6 +350,26 @@ foreach net [lsort [array names keys]] {
 }
 
 # HEIGHTS
+# The two halves' signal tracks go to opposite ends of each group, so that
+# yp never runs beside yn, and get wider spacing.
+proc signal {net} {
+    global left_signals right_signals
+    return [expr {[lsearch $left_signals $net] >= 0 || [lsearch $right_signals $net] >= 0}]
+}
+
+proc side {net} {
+    global left_signals right_signals
+    if {[lsearch $left_signals $net] >= 0} {return 0}
+    if {[lsearch $right_signals $net] >= 0} {return 2}
+    return 1
+}
+
+proc by_side {a b} {
+    set order [expr {[side $a] - [side $b]}]
+    if {$order != 0} {return $order}
+    return [string compare $a $b]
+}
+
 # Tracks are stacked from the bottom of each channel; the two groups are kept
 # apart so that wires from above and below never meet.
 set y 0.0
@@ -349,11 +378,14 @@ for {set c 0} {$c <= $count} {incr c} {
     foreach group {low high} {
         if {![info exists groups($c,$group)]} continue
         set previous 0.0
-        foreach net [lsort $groups($c,$group)] {
+        set last ""
+        foreach net [lsort -command by_side $groups($c,$group)] {
             set half [expr {[width_of $net] / 2.0}]
-            set y [expr {$y + $previous + $half + $space}]
+            set gapy [expr {[signal $net] || [signal $last] ? $wide : $space}]
+            set y [expr {$y + $previous + $half + $gapy}]
             set tracky($c,$group,$net) [snap $y]
             set previous $half
+            set last $net
         }
         set y [expr {$y + $previous + 0.4}]
     }
@@ -380,8 +412,16 @@ foreach entry $placed {
     set instance ${name}_$index
     switch $type {
         nmos - pmos {
+            # Vias only at the ends that the wires leave from, to keep the
+            # source-drain coupling down. The generator's drains are the
+            # even contacts.
+            if {[lindex $rowflip $row]} {
+                set vias {viadrn -30 viasrc +30}
+            } else {
+                set vias {viadrn +30 viasrc -30}
+            }
             magic::gencell sg13g2::sg13_hv_$type $instance w $wf l $lf nf $fingers \
-                    guard 1 viagate 0 conn_gates 1
+                    guard 1 viagate 0 conn_gates 1 {*}$vias
         }
         rppd {
             magic::gencell sg13g2::rppd $instance w $wf l [snap $lf] bar 0
