@@ -120,7 +120,7 @@ set rows {
     {DM2 XM3FN XM3FP XM2N XM2P XM3SN XM3SP XM3FN XM3FP XM2N XM2P XM3FN XM3FP
      XM3SN XM3SP XM2N XM2P XM3FN XM3FP XM2N XM2P XM3FN XM3FP XM2N XM2P DM2}
     {XMZ6 XRD3A XRD2A XRD1A XRD0A XMD1 XMD3 XMD2 XMD0 XRD0B XRD1B XRD2B XRD3B XMZ7}
-    {XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
+    {gatedown XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
      XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
     {flip XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
      XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
@@ -190,7 +190,7 @@ proc shape {type w l fingers units} {
 }
 
 # Terminal list: net, x, y, direction, first layer
-proc terminals {type x y shape fingers nets flip} {
+proc terminals {type x y shape fingers nets flip gatedown} {
     lassign $shape hx hy w l
     set found {}
     switch $type {
@@ -209,8 +209,12 @@ proc terminals {type x y shape fingers nets flip} {
                     lappend found [list $net $xs [expr {$y - $reach}] down metal2]
                 }
             }
-            lappend found [list $gate [expr {$x + (0.5 - $fingers / 2.0) * $pitch}] \
-                    [expr {$y + $w / 2.0 + 0.22}] up metal1]
+            set xg [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
+            if {$gatedown} {
+                lappend found [list $gate $xg [expr {$y - $w / 2.0 - 0.22}] down metal1]
+            } else {
+                lappend found [list $gate $xg [expr {$y + $w / 2.0 + 0.22}] up metal1]
+            }
             lappend found [list $body [expr {$x - $hx}] [expr {$y - $hy}] down metal1]
         }
         rppd {
@@ -241,11 +245,17 @@ foreach {name type w l fingers units nets} $devices {
 set placed {}
 set rowhalf {}
 set rowflip {}
+set rowgate {}
 set rowindex 0
 foreach row $rows {
-    set flip [expr {[lindex $row 0] eq "flip"}]
-    if {$flip} {set row [lrange $row 1 end]}
+    set flip 0
+    set gatedown 0
+    while {[lindex $row 0] in {flip gatedown}} {
+        set [lindex $row 0] 1
+        set row [lrange $row 1 end]
+    }
     lappend rowflip $flip
+    lappend rowgate $gatedown
     set widths {}
     set total 0.0
     set half 0.0
@@ -296,7 +306,8 @@ foreach entry $placed {
     lassign $entry row name index x
     lassign $device($name) type w l fingers units nets
     set s [shape $type $w $l $fingers $units]
-    foreach pin [terminals $type $x 0.0 $s $fingers [unit_nets $name $index] [lindex $rowflip $row]] {
+    foreach pin [terminals $type $x 0.0 $s $fingers [unit_nets $name $index] \
+            [lindex $rowflip $row] [lindex $rowgate $row]] {
         lassign $pin net px py direction layer
         if {$direction eq "up"} {
             set key "[expr {$row + 1}] low $net"
@@ -350,8 +361,7 @@ foreach net [lsort [array names keys]] {
 }
 
 # HEIGHTS
-# The two halves' signal tracks go to opposite ends of each group, so that
-# yp never runs beside yn, and get wider spacing.
+# The two halves' signal tracks are nearest their pins and spaced wider.
 proc signal {net} {
     global left_signals right_signals
     return [expr {[lsearch $left_signals $net] >= 0 || [lsearch $right_signals $net] >= 0}]
@@ -360,8 +370,8 @@ proc signal {net} {
 proc side {net} {
     global left_signals right_signals
     if {[lsearch $left_signals $net] >= 0} {return 0}
-    if {[lsearch $right_signals $net] >= 0} {return 2}
-    return 1
+    if {[lsearch $right_signals $net] >= 0} {return 1}
+    return 2
 }
 
 proc by_side {a b} {
@@ -379,7 +389,9 @@ for {set c 0} {$c <= $count} {incr c} {
         if {![info exists groups($c,$group)]} continue
         set previous 0.0
         set last ""
-        foreach net [lsort -command by_side $groups($c,$group)] {
+        set order [lsort -command by_side $groups($c,$group)]
+        if {$group eq "high"} {set order [lreverse $order]}
+        foreach net $order {
             set half [expr {[width_of $net] / 2.0}]
             set gapy [expr {[signal $net] || [signal $last] ? $wide : $space}]
             set y [expr {$y + $previous + $half + $gapy}]
