@@ -525,6 +525,10 @@ foreach trunk $trunks {
 
 # PORTS
 foreach net $ports {
+    if {![info exists keys($net)]} {
+        puts "port $net reaches no device"
+        continue
+    }
     if {[info exists trunkx($net)]} {
         set key [lindex $keys($net) 0]
         lassign $key channel group
