@@ -428,9 +428,9 @@ foreach entry $placed {
             # source-drain coupling down. The generator's drains are the
             # even contacts.
             if {[lindex $rowflip $row]} {
-                set vias {viadrn -30 viasrc +30}
+                set vias {viadrn -10 viasrc +10}
             } else {
-                set vias {viadrn +30 viasrc -30}
+                set vias {viadrn +10 viasrc -10}
             }
             magic::gencell sg13g2::sg13_hv_$type $instance w $wf l $lf nf $fingers \
                     guard 1 viagate 0 conn_gates 1 {*}$vias
