@@ -147,6 +147,7 @@ set wire      0.2
 set rail      0.6     ;# width of vdd and vss tracks and trunks
 set space     0.24
 set wide      1.2     ;# beside the signal tracks of the two halves
+set wide_trunk 2.0    ;# beside their trunks
 set endcap    0.15
 
 proc snap {value} {
@@ -325,6 +326,25 @@ foreach key [array names span] {
     lappend keys($net) $key
 }
 
+# The two halves' signal tracks are nearest their pins and spaced wider.
+proc signal {net} {
+    global left_signals right_signals
+    return [expr {[lsearch $left_signals $net] >= 0 || [lsearch $right_signals $net] >= 0}]
+}
+
+proc side {net} {
+    global left_signals right_signals
+    if {[lsearch $left_signals $net] >= 0} {return 0}
+    if {[lsearch $right_signals $net] >= 0} {return 1}
+    return 2
+}
+
+proc by_side {a b} {
+    set order [expr {[side $a] - [side $b]}]
+    if {$order != 0} {return $order}
+    return [string compare $a $b]
+}
+
 # TRUNKS
 # A net with tracks in more than one group gets a Metal4 trunk, placed near
 # the middle of its pins and clear of the other trunks.
@@ -347,7 +367,8 @@ foreach net [lsort [array names keys]] {
         set clear 1
         foreach other $trunks {
             lassign $other onet ox olow ohigh
-            set need [expr {([width_of $net] + [width_of $onet]) / 2.0 + $space}]
+            set apart [expr {[signal $net] || [signal $onet] ? $wide_trunk : $space}]
+            set need [expr {([width_of $net] + [width_of $onet]) / 2.0 + $apart}]
             if {abs($ox - $candidate) < $need && $olow <= $high && $ohigh >= $low} {
                 set clear 0
                 break
@@ -361,25 +382,6 @@ foreach net [lsort [array names keys]] {
 }
 
 # HEIGHTS
-# The two halves' signal tracks are nearest their pins and spaced wider.
-proc signal {net} {
-    global left_signals right_signals
-    return [expr {[lsearch $left_signals $net] >= 0 || [lsearch $right_signals $net] >= 0}]
-}
-
-proc side {net} {
-    global left_signals right_signals
-    if {[lsearch $left_signals $net] >= 0} {return 0}
-    if {[lsearch $right_signals $net] >= 0} {return 1}
-    return 2
-}
-
-proc by_side {a b} {
-    set order [expr {[side $a] - [side $b]}]
-    if {$order != 0} {return $order}
-    return [string compare $a $b]
-}
-
 # Tracks are stacked from the bottom of each channel; the two groups are kept
 # apart so that wires from above and below never meet.
 set y 0.0
