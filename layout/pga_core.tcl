@@ -174,9 +174,13 @@ proc width_of {net} {
 # DEVICE GEOMETRY
 # Half sizes of the generator's fixed box and the terminal points, taken from
 # the sg13g2 generators: gate pitch l + 0.38, rings 0.51 beside the outer
-# contacts and 0.59 past the finger ends, rppd heads 0.28 past the body.
-# The last two values are the clearance beside the fixed box and below it.
+# contacts and 0.37 + ring past the finger ends, rppd heads 0.28 past the
+# body. The last two values are the clearance beside the fixed box and below
+# it. The MOS rings sit further out than the generator's 0.22 because the gate
+# bars beside them added tens of fF to the mirror gates.
+set ring 0.6
 proc shape {type w l fingers units} {
+    global ring
     if {$type eq "cmim"} {
         return [list [expr {$w / 2.0 + 0.6}] [expr {$l / 2.0 + 0.6}] $w $l 0.0 3.8]
     }
@@ -187,7 +191,7 @@ proc shape {type w l fingers units} {
     set finger [expr {double($w) / ($fingers * $units)}]
     set pitch [expr {$l + 0.38}]
     set side [expr {$type eq "pmos" ? 0.6 : 0.0}]
-    return [list [expr {$fingers * $pitch / 2.0 + 0.51}] [expr {$finger / 2.0 + 0.59}] $finger $l $side 0.0]
+    return [list [expr {$fingers * $pitch / 2.0 + 0.51}] [expr {$finger / 2.0 + 0.37 + $ring}] $finger $l $side 0.0]
 }
 
 # Terminal list: net, x, y, direction, first layer
@@ -435,7 +439,7 @@ foreach entry $placed {
                 set vias {viadrn +10 viasrc -10}
             }
             magic::gencell sg13g2::sg13_hv_$type $instance w $wf l $lf nf $fingers \
-                    guard 1 viagate 0 conn_gates 1 {*}$vias
+                    guard 1 viagate 0 conn_gates 1 set_y_to_guard $ring {*}$vias
         }
         rppd {
             magic::gencell sg13g2::rppd $instance w $wf l [snap $lf] bar 0
