@@ -3,7 +3,9 @@
 # each unit, units, nets (MOS d g s, resistor ends, capacitor top bottom).
 # MOS units are parallel copies; resistor units are equal series segments.
 # The mirror and input-pair units are narrower fingers than the netlist's so
-# that every group has an even count and can be placed symmetrically.
+# that every group has an even count and can be placed symmetrically. A
+# single-finger device is drawn as two fingers of half its width, whose
+# joined gate bar meets the Metal1 minimum area.
 set devices {
     XPI    pmos  2     0.5   2 1  {enb en vdd}
     XNI    nmos  1     0.5   2 1  {enb en vss}
