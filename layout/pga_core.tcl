@@ -138,8 +138,7 @@ set rows {
 
 set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
 set power {vdd vss}
-set left_signals {yp xp gp outp}   ;# kept apart from the other tracks
-set right_signals {yn xn gn outn}
+set signals {yp yn xp xn outp outn gp gn}   ;# pairs, nearest their pins
 
 # RULES (um)
 set grid      0.005
@@ -332,23 +331,31 @@ foreach key [array names span] {
     lappend keys($net) $key
 }
 
-# The two halves' signal tracks are nearest their pins and spaced wider.
+# The two halves' signal tracks are nearest their pins and spaced wider. Each
+# pair swaps places from one channel to the next, so that neither half always
+# gets the longer wires.
 proc signal {net} {
-    global left_signals right_signals
-    return [expr {[lsearch $left_signals $net] >= 0 || [lsearch $right_signals $net] >= 0}]
+    global signals
+    return [expr {[lsearch $signals $net] >= 0}]
 }
 
-proc side {net} {
-    global left_signals right_signals
-    if {[lsearch $left_signals $net] >= 0} {return 0}
-    if {[lsearch $right_signals $net] >= 0} {return 1}
-    return 2
-}
-
-proc by_side {a b} {
-    set order [expr {[side $a] - [side $b]}]
-    if {$order != 0} {return $order}
-    return [string compare $a $b]
+proc track_order {nets channel} {
+    global signals
+    set ranked {}
+    foreach net $nets {
+        set rank [lsearch $signals $net]
+        if {$rank < 0} {
+            set rank 100
+        } elseif {$channel % 2} {
+            set rank [expr {$rank ^ 1}]
+        }
+        lappend ranked [list $rank $net]
+    }
+    set order {}
+    foreach entry [lsort -integer -index 0 [lsort -index 1 $ranked]] {
+        lappend order [lindex $entry 1]
+    }
+    return $order
 }
 
 # TRUNKS
@@ -397,7 +404,7 @@ for {set c 0} {$c <= $count} {incr c} {
         if {![info exists groups($c,$group)]} continue
         set previous 0.0
         set last ""
-        set order [lsort -command by_side $groups($c,$group)]
+        set order [track_order $groups($c,$group) $c]
         if {$group eq "high"} {set order [lreverse $order]}
         foreach net $order {
             set half [expr {[width_of $net] / 2.0}]
