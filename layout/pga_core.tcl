@@ -178,7 +178,7 @@ proc width_of {net} {
 # contacts and 0.37 + ring past the finger ends, rppd heads 0.28 past the
 # body. The last two values are the clearance beside the fixed box and below
 # it. The MOS rings sit further out than the generator's 0.22 because the gate
-# bars beside them added tens of fF to the mirror gates.
+# bars beside them loaded the mirror gates.
 set ring 0.6
 proc shape {type w l fingers units} {
     global ring
@@ -207,11 +207,10 @@ proc terminals {type x y shape fingers nets flip gatedown} {
             set reach [expr {$w / 2.0 - 0.075}]
             for {set i 0} {$i <= $fingers} {incr i} {
                 set xs [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+                set net [expr {$i % 2 ? $drain : $source}]
                 if {($i + $flip) % 2} {
-                    set net [expr {$i % 2 ? $drain : $source}]
                     lappend found [list $net $xs [expr {$y + $reach}] up metal2]
                 } else {
-                    set net [expr {$i % 2 ? $drain : $source}]
                     lappend found [list $net $xs [expr {$y - $reach}] down metal2]
                 }
             }
@@ -427,9 +426,7 @@ for {set c 0} {$c <= $count} {incr c} {
 # DRAWING
 load pga_core
 select top cell
-tech unlock *
 
-set unitname {}
 foreach entry $placed {
     lassign $entry row name index x
     lassign $device($name) type w l fingers units nets
@@ -472,7 +469,7 @@ foreach entry $placed {
     set xt [expr {$x - $hx + 2.0}]
     rect [expr {$xt - 1.0}] [expr {$edge - 3.4}] [expr {$xt + 1.0}] [expr {$edge + 2.5}] metal6
     rect [expr {$xt - 0.6}] [expr {$edge - 3.2}] [expr {$xt + 0.6}] [expr {$edge - 2.0}] metal5
-    square $xt [expr {$edge - 2.6 + 0.0}] 0.62 via5
+    square $xt [expr {$edge - 2.6}] 0.62 via5
     set xb [expr {$x + $hx - 0.5}]
     rect [expr {$xb - 0.5}] [expr {$edge - 1.2}] [expr {$xb + 0.5}] [expr {$edge + 0.5}] metal5
 }
@@ -488,15 +485,8 @@ foreach pin $pins {
             rect [expr {$px - 0.15}] [expr {$py - 0.11}] [expr {$px + 0.15}] [expr {$py + 0.11}] metal1
             square $px $py 0.2 via1
         }
-        metal5 {
+        metal5 - metal6 {
             square $px $py 0.2 via4
-            square $px $py 0.4 metal4
-            square $px $py 0.2 via3
-            square $px $py 0.4 metal3
-            square $px $py 0.2 via2
-        }
-        metal6 {
-            square $px [expr {$py + 0.0}] 0.2 via4
             square $px $py 0.4 metal4
             square $px $py 0.2 via3
             square $px $py 0.4 metal3
