@@ -117,14 +117,14 @@ set rows {
     {XRSP XRSP XRKP XRKP XRB1 XRB1 XRCB XRCB XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
     {XMSP XMKP XMB1 XMZ0 XMCB XMB0 XMB2 XMKN XMSN}
     {XMCFP XMCSP XMCKP XMW1 XMW2 XMW3 XMW4 XMCKN XMCSN XMCFN}
-    {DM2 XM2P XM2N XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N
+    {abut DM2 XM2P XM2N XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N
      XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N XM3FP XM3FN DM2}
-    {DM2 XM3FN XM3FP XM2N XM2P XM3SN XM3SP XM3FN XM3FP XM2N XM2P XM3FN XM3FP
+    {abut DM2 XM3FN XM3FP XM2N XM2P XM3SN XM3SP XM3FN XM3FP XM2N XM2P XM3FN XM3FP
      XM3SN XM3SP XM2N XM2P XM3FN XM3FP XM2N XM2P XM3FN XM3FP XM2N XM2P DM2}
     {XMZ6 XRD3A XRD2A XRD1A XRD0A XMD1 XMD3 XMD2 XMD0 XRD0B XRD1B XRD2B XRD3B XMZ7}
-    {gatedown XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
+    {gatedown abut XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
      XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
-    {flip XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
+    {flip abut XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
      XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
     {XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
     {XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2}
@@ -132,7 +132,7 @@ set rows {
     {DRL1 XRLP XRLN XRMP XRMN XRMN XRMP XRMP XRMN XRMN XRMP XRLN XRLP DRL2}
     {XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4
      XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4}
-    {XNI XMRS DME XME1 XME2 XME2 XME1 DME XMZ3}
+    {abut XNI XMRS DME XME1 XME2 XME2 XME1 DME XMZ3}
     {XCR XCC}
 }
 
@@ -247,6 +247,7 @@ foreach {name type w l fingers units nets} $devices {
     set used($name) 0
 }
 
+# Units of one size in an "abut" row share their ring sides.
 set placed {}
 set rowhalf {}
 set rowflip {}
@@ -255,30 +256,41 @@ set rowindex 0
 foreach row $rows {
     set flip 0
     set gatedown 0
-    while {[lindex $row 0] in {flip gatedown}} {
+    set abut 0
+    while {[lindex $row 0] in {flip gatedown abut}} {
         set [lindex $row 0] 1
         set row [lrange $row 1 end]
     }
     lappend rowflip $flip
     lappend rowgate $gatedown
-    set widths {}
-    set total 0.0
+    set centres {}
     set half 0.0
+    set x 0.0
+    set previous {}
     foreach name $row {
         lassign $device($name) type w l fingers units nets
-        lassign [shape $type $w $l $fingers $units] hx hy wf lf side below
-        lappend widths [expr {$hx + $side}]
-        set total [expr {$total + 2 * ($hx + $side) + $gap}]
+        set s [shape $type $w $l $fingers $units]
+        lassign $s hx hy wf lf side below
+        if {$previous ne ""} {
+            lassign $previous ptype phx phy pside
+            if {$abut && $ptype eq $type && $phy == $hy && $type in {nmos pmos}} {
+                set x [expr {$x + $phx + $hx}]
+            } else {
+                set x [expr {$x + $phx + $pside + $gap + $hx + $side}]
+            }
+        } else {
+            set left [expr {-$hx - $side}]
+        }
+        lappend centres $x
+        set previous [list $type $hx $hy $side]
         set half [expr {max($half, $hy + $below)}]
     }
+    set right [expr {$x + $hx + $side}]
+    set shift [expr {-($left + $right) / 2.0}]
     lappend rowhalf $half
-    set x [expr {-($total - $gap) / 2.0}]
-    foreach name $row hx $widths {
-        lassign $device($name) type w l fingers units nets
+    foreach name $row centre $centres {
         incr used($name)
-        set x [expr {$x + $hx}]
-        lappend placed [list $rowindex $name $used($name) [snap $x]]
-        set x [expr {$x + $hx + $gap}]
+        lappend placed [list $rowindex $name $used($name) [snap [expr {$centre + $shift}]]]
     }
     incr rowindex
 }
