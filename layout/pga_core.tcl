@@ -114,7 +114,7 @@ set devices {
 # Rows from the bottom, each centred on the line between the two halves
 # (the P half on the left). A name stands for the device's next unit.
 set rows {
-    {XRSP XRSP XRKP XRKP XRB1 XRB1 XRCB XRCB XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
+    {abut XRSP XRSP XRKP XRKP XRB1 XRB1 XRCB XRCB XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
     {XMSP XMKP XMB1 XMZ0 XMCB XMB0 XMB2 XMKN XMSN}
     {XMCFP XMCSP XMCKP XMW1 XMW2 XMW3 XMW4 XMCKN XMCSN XMCFN}
     {abut DM2 XM2P XM2N XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N
@@ -126,11 +126,11 @@ set rows {
      XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
     {flip abut XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
      XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
-    {XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
+    {abut XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
     {XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2}
-    {XRCP XRCP XRE1 XRE1 XRE2 XRE2 XRCN XRCN}
-    {DRL1 XRLP XRLN XRMP XRMN XRMN XRMP XRMP XRMN XRMN XRMP XRLN XRLP DRL2}
-    {XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4
+    {abut XRCP XRCP XRE1 XRE1 XRE2 XRE2 XRCN XRCN}
+    {abut DRL1 XRLP XRLN XRMP XRMN XRMN XRMP XRMP XRMN XRMN XRMP XRLN XRLP DRL2}
+    {abut XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4
      XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4}
     {abut XNI XMRS DME XME1 XME2 XME2 XME1 DME XMZ3}
     {XCR XCC}
@@ -247,7 +247,7 @@ foreach {name type w l fingers units nets} $devices {
     set used($name) 0
 }
 
-# Units of one size in an "abut" row share their ring sides.
+# Units of one height in an "abut" row share their ring sides.
 set placed {}
 set rowhalf {}
 set rowflip {}
@@ -273,7 +273,7 @@ foreach row $rows {
         lassign $s hx hy wf lf side below
         if {$previous ne ""} {
             lassign $previous ptype phx phy pside
-            if {$abut && $ptype eq $type && $phy == $hy && $type in {nmos pmos}} {
+            if {$abut && $ptype eq $type && $phy == $hy && $type in {nmos pmos rppd}} {
                 set x [expr {$x + $phx + $hx}]
             } else {
                 set x [expr {$x + $phx + $pside + $gap + $hx + $side}]
