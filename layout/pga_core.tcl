@@ -400,6 +400,7 @@ foreach net [lsort [array names keys]] {
         }
         if {$clear} break
     }
+    if {!$clear} {error "no room for the trunk of $net"}
     lappend trunks [list $net $candidate $low $high]
     set trunkx($net) $candidate
     foreach key $keys($net) {lappend span($key) $candidate}
