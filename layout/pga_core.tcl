@@ -139,6 +139,7 @@ set rows {
 set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
 set power {vdd vss}
 set signals {yp yn xp xn outp outn gp gn}   ;# pairs, nearest their pins
+set halves {yp yn xp xn outp outn gp gn dfp dfn dsp dsn dkp dkn sip sin pcp pcn rsp rsn rkp rkn}
 
 # RULES (um)
 set grid      0.005
@@ -342,19 +343,19 @@ foreach key [array names span] {
     lappend keys($net) $key
 }
 
-# The two halves' signal tracks are nearest their pins and spaced wider. Each
-# pair swaps places from one channel to the next, so that neither half always
-# gets the longer wires.
+# The two halves' nets take the tracks nearest their pins, signals first and
+# spaced wider. Each pair swaps places from one channel to the next, so that
+# neither half always gets the longer wires.
 proc signal {net} {
     global signals
     return [expr {[lsearch $signals $net] >= 0}]
 }
 
 proc track_order {nets channel} {
-    global signals
+    global halves
     set ranked {}
     foreach net $nets {
-        set rank [lsearch $signals $net]
+        set rank [lsearch $halves $net]
         if {$rank < 0} {
             set rank 100
         } elseif {$channel % 2} {
@@ -370,11 +371,22 @@ proc track_order {nets channel} {
 }
 
 # TRUNKS
-# A net with tracks in more than one group gets a Metal4 trunk, placed near
-# the middle of its pins and clear of the other trunks.
-set trunks {}
-foreach net [lsort [array names keys]] {
-    if {[llength $keys($net)] < 2} continue
+# A net with tracks in more than one group gets a Metal4 trunk, clear of the
+# other trunks. The pairs of nets of the two halves get trunks at mirrored
+# places, signal pairs first; any other net goes near the middle of its pins.
+proc clear_at {net x low high} {
+    global trunks space wide_trunk
+    foreach other $trunks {
+        lassign $other onet ox olow ohigh
+        set apart [expr {[signal $net] || [signal $onet] ? $wide_trunk : $space}]
+        set need [expr {([width_of $net] + [width_of $onet]) / 2.0 + $apart}]
+        if {abs($ox - $x) < $need && $olow <= $high && $ohigh >= $low} {return 0}
+    }
+    return 1
+}
+
+proc reach {net} {
+    global keys span
     set xs {}
     set low 1e9
     set high -1e9
@@ -383,27 +395,48 @@ foreach net [lsort [array names keys]] {
         set low [expr {min($low, [lindex $key 0])}]
         set high [expr {max($high, [lindex $key 0])}]
     }
-    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set step 0.5
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    return [list $middle $low $high]
+}
+
+set trunks {}
+set step 0.5
+set nets {}
+foreach net [concat $halves [lsort [array names keys]]] {
+    if {[info exists keys($net)] && [llength $keys($net)] > 1 && $net ni $nets} {
+        lappend nets $net
+    }
+}
+foreach net $nets {
+    if {[info exists trunkx($net)]} continue
+    lassign [reach $net] middle low high
+    set index [lsearch $halves $net]
+    set partner [lindex $halves [expr {$index ^ 1}]]
+    if {$index >= 0 && $partner in $nets} {
+        lassign [reach $partner] pmiddle plow phigh
+        set low [expr {min($low, $plow)}]
+        set high [expr {max($high, $phigh)}]
+        set apart [expr {[width_of $net] / 2.0 + $wide_trunk}]
+        for {set d [expr {ceil($apart / $step) * $step}]} {$d < 200} {set d [expr {$d + $step}]} {
+            if {[clear_at $net [expr {-$d}] $low $high] && [clear_at $partner $d $low $high]} break
+        }
+        if {$d >= 200} {error "no room for the trunks of $net and $partner"}
+        lappend trunks [list $net [expr {-$d}] $low $high] [list $partner $d $low $high]
+        set trunkx($net) [expr {-$d}]
+        set trunkx($partner) $d
+        continue
+    }
     for {set try 0} {$try < 400} {incr try} {
         set offset [expr {($try % 2 ? -1 : 1) * (($try + 1) / 2) * $step}]
-        set candidate [expr {round(($mean + $offset) / $step) * $step}]
-        set clear 1
-        foreach other $trunks {
-            lassign $other onet ox olow ohigh
-            set apart [expr {[signal $net] || [signal $onet] ? $wide_trunk : $space}]
-            set need [expr {([width_of $net] + [width_of $onet]) / 2.0 + $apart}]
-            if {abs($ox - $candidate) < $need && $olow <= $high && $ohigh >= $low} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} break
+        set candidate [expr {round(($middle + $offset) / $step) * $step}]
+        if {[clear_at $net $candidate $low $high]} break
     }
-    if {!$clear} {error "no room for the trunk of $net"}
+    if {$try >= 400} {error "no room for the trunk of $net"}
     lappend trunks [list $net $candidate $low $high]
     set trunkx($net) $candidate
-    foreach key $keys($net) {lappend span($key) $candidate}
+}
+foreach net $nets {
+    foreach key $keys($net) {lappend span($key) $trunkx($net)}
 }
 
 # HEIGHTS
