@@ -139,7 +139,8 @@ set rows {
 set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
 set power {vdd vss}
 set signals {yp yn xp xn outp outn gp gn}   ;# pairs, nearest their pins
-set halves {yp yn xp xn outp outn gp gn dfp dfn dsp dsn dkp dkn sip sin pcp pcn rsp rsn rkp rkn}
+set halves {yp yn xp xn outp outn gp gn dfp dfn dsp dsn dkp dkn sip sin pcp pcn rsp rsn rkp rkn
+    d0a d0b d1a d1b d2a d2b d3a d3b}
 
 # RULES (um)
 set grid      0.005
