@@ -159,7 +159,11 @@ proc snap {value} {
 }
 
 proc rect {x1 y1 x2 y2 layer} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    set left [snap [expr {min($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
     paint $layer
 }
 
@@ -232,10 +236,13 @@ proc terminals {type x y shape fingers nets flip gatedown} {
             lappend found [list vss [expr {$x - $hx}] [expr {$y - $hy}] down metal1]
         }
         cmim {
+            # A flipped capacitor row has its tabs on the top edge.
             lassign $nets top bottom
-            set edge [expr {$y - $hy}]
-            lappend found [list $top [expr {$x - $hx + 2.0}] [expr {$edge - 2.6}] down metal6]
-            lappend found [list $bottom [expr {$x + $hx - 0.5}] [expr {$edge - 0.6}] down metal5]
+            set sign [expr {$flip ? 1 : -1}]
+            set direction [expr {$flip ? "up" : "down"}]
+            set edge [expr {$y + $sign * $hy}]
+            lappend found [list $top [expr {$x - $hx + 2.0}] [expr {$edge + $sign * 2.6}] $direction metal6]
+            lappend found [list $bottom [expr {$x + $hx - 0.5}] [expr {$edge + $sign * 0.6}] $direction metal5]
         }
     }
     return $found
@@ -511,14 +518,14 @@ foreach entry $placed {
     lassign $device($name) type w l fingers units nets
     if {$type ne "cmim"} continue
     lassign [shape $type $w $l $fingers $units] hx hy
-    set y $rowy($row)
-    set edge [expr {$y - $hy}]
+    set sign [expr {[lindex $rowflip $row] ? 1 : -1}]
+    set edge [expr {$rowy($row) + $sign * $hy}]
     set xt [expr {$x - $hx + 2.0}]
-    rect [expr {$xt - 1.0}] [expr {$edge - 3.4}] [expr {$xt + 1.0}] [expr {$edge + 2.5}] metal6
-    rect [expr {$xt - 0.6}] [expr {$edge - 3.2}] [expr {$xt + 0.6}] [expr {$edge - 2.0}] metal5
-    square $xt [expr {$edge - 2.6}] 0.62 via5
+    rect [expr {$xt - 1.0}] [expr {$edge + $sign * 3.4}] [expr {$xt + 1.0}] [expr {$edge - $sign * 2.5}] metal6
+    rect [expr {$xt - 0.6}] [expr {$edge + $sign * 3.2}] [expr {$xt + 0.6}] [expr {$edge + $sign * 2.0}] metal5
+    square $xt [expr {$edge + $sign * 2.6}] 0.62 via5
     set xb [expr {$x + $hx - 0.5}]
-    rect [expr {$xb - 0.5}] [expr {$edge - 1.2}] [expr {$xb + 0.5}] [expr {$edge + 0.5}] metal5
+    rect [expr {$xb - 0.5}] [expr {$edge + $sign * 1.2}] [expr {$xb + 0.5}] [expr {$edge - $sign * 0.5}] metal5
 }
 
 # Pins down or up to their tracks, with the vias that each first layer needs
