@@ -84,4 +84,15 @@ RESULTS_PLACEHOLDER
 
 ## Failures met while drawing
 
-FAILURES_PLACEHOLDER
+- The first GDS failed KLayout's V1.c, V1.c1, V2.c1 and M2.c1 at the vias that the
+  script draws on gate bars and ring corners: a bare 0.2 um Via1 square leaves
+  0.005 um of Metal1 and Metal2 around the cut. Each such via now has a
+  0.3 x 0.22 um Metal1 pad, and every Metal2 wire runs 0.15 um past its end
+  vias.
+- LVS then found no rppd at all ("the resistor ... has no EXTBlock"). The
+  first EXTBlock step grew the resistors' GatPoly, but Magic writes only the
+  two heads on GatPoly and the body on PolyRes alone. layout/extblock.py now
+  grows the union of PolyRes and the heads by 0.18 um (Rppd.d).
+- The first extraction met the bandwidth row by 0.6 MHz at slow_hot. The note
+  on the bandwidth lost to the wiring of the FVF nodes gives the cause and the
+  fix.
