@@ -17,9 +17,19 @@ set devices {
     XMZ5   nmos  1     0.5   2 1  {yn enb vss}
     XMZ6   nmos  1     0.5   2 1  {xp enb vss}
     XMZ7   nmos  1     0.5   2 1  {xn enb vss}
+    XPZ8   pmos  1     0.5   2 1  {tail en vdd}
+    XPZ9   pmos  1     0.5   2 1  {oa en vdd}
+    XMZ10  nmos  1     0.5   2 1  {dfp enb vss}
+    XMZ11  nmos  1     0.5   2 1  {dfn enb vss}
+    XMZ12  nmos  1     0.5   2 1  {dsp enb vss}
+    XMZ13  nmos  1     0.5   2 1  {dsn enb vss}
+    XMZ14  nmos  1     0.5   2 1  {dkp enb vss}
+    XMZ15  nmos  1     0.5   2 1  {dkn enb vss}
 
     XMB0   nmos  4     1     2 1  {ibias ibias nb0}
     XRB0   rppd  0.5   57.5  - 2  {nb0 vss}
+    XCB0   cmim  25.8  25.8  - 1  {ibias vss}
+    XCB1   cmim  25.8  25.8  - 1  {ibias vss}
     XMB1   nmos  8     1     2 1  {vbp ibias nb1}
     XRB1   rppd  1     57.5  - 2  {nb1 vss}
     XMB2   nmos  8     1     2 1  {tail ibias nb2}
@@ -27,11 +37,14 @@ set devices {
 
     XPB1   pmos  10    1     2 1  {vbp vbp pb1}
     XRP1   rppd  0.5   76.8  - 4  {vdd pb1}
+    XCP1   cmim  25.8  25.8  - 1  {vbp vdd}
     XPB2   pmos  10    1     2 1  {vcn vbp pb2}
     XRP2   rppd  0.5   76.8  - 4  {vdd pb2}
 
     XMCB   nmos  2.5   0.5   2 1  {vcn vcn ncb}
-    XRCB   rppd  0.5   47.35 - 2  {ncb vss}
+    XRCB   rppd  0.5   1     - 1  {ncb d0a}
+    XRCB2  rppd  0.5   1     - 1  {d0b ncb}
+    XCCB   cmim  25.8  25.8  - 1  {vcn vss}
 
     XIBP   pmos  100   1     2 10 {yp vbp sip}
     XRIP   rppd  5     76.8  - 4  {vdd sip}
@@ -42,18 +55,18 @@ set devices {
     XM1N   nmos  200   0.5   2 10 {yn gn xn}
     XM2N   nmos  25    0.5   2 10 {xn yn vss}
 
-    XRD0A  rppd  2     11.82 - 1  {xp d0a}
-    XMD0   nmos  10    0.5   2 1  {d0a vdd d0b}
-    XRD0B  rppd  2     11.82 - 1  {d0b xn}
-    XRD1A  rppd  2     10.62 - 1  {xp d1a}
-    XMD1   nmos  10    0.5   2 1  {d1a sd0 d1b}
-    XRD1B  rppd  2     10.62 - 1  {d1b xn}
-    XRD2A  rppd  4     10.01 - 1  {xp d2a}
-    XMD2   nmos  20    0.5   2 1  {d2a sd1 d2b}
-    XRD2B  rppd  4     10.01 - 1  {d2b xn}
-    XRD3A  rppd  8     8.78  - 1  {xp d3a}
-    XMD3   nmos  40    0.5   4 1  {d3a sd2 d3b}
-    XRD3B  rppd  8     8.78  - 1  {d3b xn}
+    XRD0A  rppd  2     17.11 - 1  {xp d0a}
+    XMD0   nmos  80    0.5   4 2  {d0a vdd d0b}
+    XRD0B  rppd  2     17.11 - 1  {d0b xn}
+    XRD1A  rppd  2     14.18 - 1  {xp d1a}
+    XMD1   nmos  80    0.5   4 2  {d1a sd0 d1b}
+    XRD1B  rppd  2     14.18 - 1  {d1b xn}
+    XRD2A  rppd  4     13.89 - 1  {xp d2a}
+    XMD2   nmos  160   0.5   4 2  {d2a sd1 d2b}
+    XRD2B  rppd  4     13.89 - 1  {d2b xn}
+    XRD3A  rppd  8     12.96 - 1  {xp d3a}
+    XMD3   nmos  320   0.5   8 2  {d3a sd2 d3b}
+    XRD3B  rppd  8     12.96 - 1  {d3b xn}
 
     XMW1   nmos  2     0.5   2 1  {vcn sk vck}
     XMW2   nmos  2     0.5   2 1  {vck skb vss}
@@ -62,21 +75,21 @@ set devices {
 
     XM3FP  nmos  25    0.5   2 10 {dfp yp vss}
     XMCFP  nmos  25    0.5   5 1  {outp vcn dfp}
-    XM3SP  nmos  10    0.5   2 4  {dsp yp vss}
-    XMCSP  nmos  10    0.5   2 1  {outp vck dsp}
+    XM3SP  nmos  10.4  0.5   2 4  {dsp yp vss}
+    XMCSP  nmos  10.4  0.5   2 1  {outp vck dsp}
     XMKP   nmos  32    1     4 1  {dkp ibias rkp}
     XRKP   rppd  4     57.5  - 2  {rkp vss}
     XMCKP  nmos  10    0.5   2 1  {outp vckb dkp}
     XM3FN  nmos  25    0.5   2 10 {dfn yn vss}
     XMCFN  nmos  25    0.5   5 1  {outn vcn dfn}
-    XM3SN  nmos  10    0.5   2 4  {dsn yn vss}
-    XMCSN  nmos  10    0.5   2 1  {outn vck dsn}
+    XM3SN  nmos  10.4  0.5   2 4  {dsn yn vss}
+    XMCSN  nmos  10.4  0.5   2 1  {outn vck dsn}
     XMKN   nmos  32    1     4 1  {dkn ibias rkn}
     XRKN   rppd  4     57.5  - 2  {rkn vss}
     XMCKN  nmos  10    0.5   2 1  {outn vckb dkn}
 
-    XRLP   rppd  2     19.1  - 2  {vdd outp}
-    XRLN   rppd  2     19.1  - 2  {vdd outn}
+    XRLP   rppd  2     24.83 - 2  {vdd outp}
+    XRLN   rppd  2     24.83 - 2  {vdd outn}
     XMSP   nmos  68    1     8 1  {outp ibias rsp}
     XRSP   rppd  8.5   57.5  - 2  {rsp vss}
     XMSN   nmos  68    1     8 1  {outn ibias rsn}
@@ -106,34 +119,36 @@ set devices {
     DM2    nmos  10    0.5   2 4  {vss vss vss}
     DME    nmos  10    1     2 2  {vss vss vss}
     DIB    pmos  20    1     2 2  {vdd vdd vdd}
-    DRL1   rppd  2     9.55  - 1  {vss vss}
-    DRL2   rppd  2     9.55  - 1  {vss vss}
+    DRL1   rppd  2     12.415 - 1 {vss vss}
+    DRL2   rppd  2     12.415 - 1 {vss vss}
 }
 
 # FLOORPLAN
 # Rows from the bottom, each centred on the line between the two halves
 # (the P half on the left). A name stands for the device's next unit.
 set rows {
-    {abut XRSP XRSP XRKP XRKP XRB1 XRB1 XRCB XRCB XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
-    {XMSP XMKP XMB1 XMZ0 XMCB XMB0 XMB2 XMKN XMSN}
-    {XMCFP XMCSP XMCKP XMW1 XMW2 XMW3 XMW4 XMCKN XMCSN XMCFN}
+    {flip XCB0 XCCB XCB1}
+    {abut XRSP XRSP XRKP XRKP XRB1 XRB1 XRB0 XRB0 XRB2 XRB2 XRKN XRKN XRSN XRSN}
+    {XMSP XMKP XMB1 XMZ0 XMB0 XMB2 XMKN XMSN}
+    {XMZ14 XMZ12 XMZ10 XMCFP XMCSP XMCKP XMW1 XMW2 XMW3 XMW4 XMCKN XMCSN XMCFN XMZ11 XMZ13 XMZ15}
     {abut DM2 XM2P XM2N XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N
      XM3FP XM3FN XM2P XM2N XM3FP XM3FN XM3SP XM3SN XM2P XM2N XM3FP XM3FN DM2}
     {abut DM2 XM3FN XM3FP XM2N XM2P XM3SN XM3SP XM3FN XM3FP XM2N XM2P XM3FN XM3FP
      XM3SN XM3SP XM2N XM2P XM3FN XM3FP XM2N XM2P XM3FN XM3FP XM2N XM2P DM2}
-    {XMZ6 XRD3A XRD2A XRD1A XRD0A XMD1 XMD3 XMD2 XMD0 XRD0B XRD1B XRD2B XRD3B XMZ7}
+    {flip abut XMZ6 XRD3A XRD2A XRD1A XRD0A XRCB XMD3 XMD2 XMD1 XMD0 XMCB
+     XMD0 XMD1 XMD2 XMD3 XRCB2 XRD0B XRD1B XRD2B XRD3B XMZ7}
     {gatedown abut XMZ4 DM1 XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N
      XM1N XM1P XM1P XM1N XM1N XM1P XM1P XM1N XM1N XM1P DM1 XMZ5}
     {flip abut XPB1 DIB XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN
      XIBN XIBP XIBP XIBN XIBN XIBP XIBP XIBN XIBN XIBP DIB XPB2}
     {abut XRP1 XRP1 XRP1 XRP1 XRIP XRIN XRIN XRIP XRIP XRIN XRIN XRIP XRP2 XRP2 XRP2 XRP2}
-    {XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2}
+    {XPZ8 XPZ1 XPI XPCP XPE1 XPE2 XPCN XPZ2 XPZ9}
     {abut XRCP XRCP XRE1 XRE1 XRE2 XRE2 XRCN XRCN}
     {abut DRL1 XRLP XRLN XRMP XRMN XRMN XRMP XRMP XRMN XRMN XRMP XRLN XRLP DRL2}
     {abut XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4
      XRR1 XRR2 XRR3 XRR4 XRR1 XRR2 XRR3 XRR4}
     {abut XNI XMRS DME XME1 XME2 XME2 XME1 DME XMZ3}
-    {XCR XCC}
+    {XCR XCC XCP1}
 }
 
 set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
