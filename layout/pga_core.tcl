@@ -2,8 +2,8 @@
 # name, type, total w and l as in spice/pga_core.spice (um), fingers drawn in
 # each unit, units, nets (MOS d g s, resistor ends, capacitor top bottom).
 # MOS units are parallel copies; resistor units are equal series segments.
-# The mirror and input-pair units are narrower fingers than the netlist's so
-# that every group has an even count and can be placed symmetrically. A
+# The mirror and Ib units have narrower fingers than the netlist's so that
+# every group has an even count and can be placed symmetrically. A
 # single-finger device is drawn as two fingers of half its width, whose
 # joined gate bar meets the Metal1 minimum area.
 set devices {

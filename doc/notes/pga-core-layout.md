@@ -52,10 +52,11 @@ device has a tie within a few um. NMOS rings go to vss and PMOS rings to vdd.
 Each group is placed symmetrically about the centre line, so all its devices
 share one centroid. In the mirror the point symmetry of the two rows gives M2,
 the fixed units and the switched units of both halves the same centroid, so
-the mirror ratio and the match between halves both follow it. The mirror and
-input-pair fingers are narrower than the netlist's (1.25 um against 5 um,
-10 um kept for M1) because M2 and the fixed units have five fingers each, and
-an odd count cannot be placed symmetrically. Dummies have gate, source and
+the mirror ratio and the match between halves both follow it. The mirror
+fingers are narrower than the netlist's (1.25 um against 5 um) because M2 and
+the fixed units have five fingers each, and the Ib fingers (5 um against
+10 um) because ten fingers make five units of two. An odd count cannot be
+placed symmetrically. Dummies have gate, source and
 drain on their ring's rail, so LVS drops them.
 
 The degeneration branches are mirror images about the centre line. Each
