@@ -89,7 +89,7 @@ each switch sit in different channels.
 `signoff run signoff/pga_core.toml` passes: zero errors in the kit's
 KLayout DRC deck, an LVS match of 98 devices (with the dummies dropped) and
 13 ports, 2762 fF of extracted wiring, the bandwidth row at all four corners,
-and the layout fault below caught by LVS. The whole run took 68 s of wall
+and the layout fault below caught by LVS. Two whole runs took 51 s and 68 s of wall
 time on the shared 8-core machine. `signoff` gives the cell an area of
 54920 um2.
 
