@@ -144,14 +144,4 @@ XRCP vdd pcp vss rppd w=8u l=30.6u b=0 $ 1.0 kOhm, 16 times below XRE2
 XPCN outn vcp pcn vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ as XPCP
 XRCN vdd pcn vss rppd w=8u l=30.6u b=0 $ as XRCP
 
-* WIRE LOADS
-XCW1 xp vss cparasitic c=20f $ estimate
-XCW2 xn vss cparasitic c=20f $ estimate
-XCW3 yp vss cparasitic c=20f $ estimate
-XCW4 yn vss cparasitic c=20f $ estimate
-XCW5 outp vss cparasitic c=20f $ estimate
-XCW6 outn vss cparasitic c=20f $ estimate
-XCW7 cms vss cparasitic c=10f $ estimate
-XCW8 vcp vss cparasitic c=10f $ estimate
-
 .ends pga_core
