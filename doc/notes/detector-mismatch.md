@@ -31,3 +31,11 @@ total at 90 mV is 1.62 dB against the 1.42 dB high-side allowance. Added
 linearly the budget no longer closes, and it is listed as open. Ten samples
 give a rough sigma only, and the error at slow_cold and fast_hot was not
 sampled.
+
+## With the macro's load
+
+The detector_mismatch bench now loads the detector as the macro does (see the
+note on the detector scale with the macro's load), and runs 36 mVpp on code
+1111 and 400 mVpp on code 0000. The ten-sample figures on that netlist are in
+the note on mismatch figures, and they replace the table above in the
+threshold budget.

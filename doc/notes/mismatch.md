@@ -33,4 +33,25 @@ at its end. The reading at 36 mVpp is given against its nominal 76.4 mV
 (849 mV times 0.09) and against the same run's 400 mVpp reading
 (`signoff sim benches/blocks.toml detector_mismatch --corner typical --samples 10 --seed 1`).
 
-DETECTOR_TABLE
+Seed 1, 10 samples:
+
+| quantity | mean | sigma | 3 sigma |
+|---|---|---|---|
+| 36 mVpp reading against 76.4 mV (dB) | -0.264 | 0.078 | 0.235 |
+| 400 mVpp reading against 849 mV (dB) | +0.209 | 0.050 | 0.151 |
+| 36 mVpp reading against the same run's 400 mVpp scale (dB) | -0.473 | 0.040 | 0.120 |
+
+With the four samples of seed 2 (`--samples 4 --seed 2`) added, 14 samples:
+
+| quantity | mean | sigma | 3 sigma |
+|---|---|---|---|
+| 36 mVpp reading against 76.4 mV (dB) | -0.257 | 0.087 | 0.262 |
+| 400 mVpp reading against 849 mV (dB) | +0.209 | 0.052 | 0.157 |
+| 36 mVpp reading against the same run's 400 mVpp scale (dB) | -0.466 | 0.044 | 0.133 |
+
+The mean of the 36 mVpp reading is the detector's systematic error at typical
+on the macro's load (see the note on the detector scale with the macro's
+load), and the sigma is the mismatch item of the threshold budget. No sample
+failed. The detector was sampled at typical only, because a sample takes 7
+to 10 minutes on the shared machine and forty of them did not fit. slow_cold,
+slow_hot and fast_hot are not sampled.

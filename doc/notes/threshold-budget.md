@@ -16,8 +16,8 @@ corner is named.
 | comparator centre | 0.04 dB (+0.39 mV) | fast_hot | comparator_offset |
 | hysteresis, half | 0.14 dB (1.45 mV) | fast_hot | comparator_offset |
 | ladder, t0 against 90 mV | 0.03 dB | slow_hot | ladder_taps |
-| detector scale and proportionality at 36 mVpp | 0.96 dB low | fast_hot | harness scratch decks, scaled to the present Rhold |
-| detector mismatch, 3 sigma at 36 mVpp | DM3S dB | typical | detector_mismatch, 10 samples |
+| detector scale and proportionality at 36 mVpp | 0.98 dB low | fast_hot | detector_mismatch without mismatch |
+| detector mismatch, 3 sigma at 36 mVpp | 0.23 dB (sigma 0.078 dB) | typical | detector_mismatch, 10 samples |
 | gain, codes 0111 and 1111 | 0.55 dB high | slow_cold | gain |
 
 Commands (schematic):
@@ -28,29 +28,34 @@ Commands (schematic):
 The detector readings are in the note on the detector scale with the macro's
 load.
 
-Added linearly with each item at its own worst corner the sum is WORSTSUM dB,
+Added linearly with each item at its own worst corner the sum is 2.44 dB,
 which does not close against 1.42 dB.
 
 ## Per corner
 
-The corners do not meet at one worst case. The detector reads low exactly
+The corners do not meet at one worst case. The detector reads low at the corners
 where the gain stage's gain is low, because both lose the same FVF gain alpha
 and the same input coupling. A low reading selects more gain, so the two
-cancel in part at the boundary. Added with their signs at each corner
-(positive raises the output):
+cancel in part at the boundary. The table adds the items with their signs at
+each corner. Each column gives the item's effect on the output at the boundary
+in dB (positive raises it). The high side counts the trip high and the low
+side the trip low, and the gain column gives the higher and the lower of
+codes 0111 and 1111. The detector mismatch was sampled at typical only and is
+used at every corner. The gain bench still loads gp and gn with its 150 fF
+estimate of the detector.
 
-| corner | comparator, centre and hysteresis | ladder | detector | detector mismatch | gain | high side | low side |
+| corner | comparator, centre and hysteresis, high / low | ladder | detector | detector mismatch | gain, high / low | high side | low side |
 |---|---|---|---|---|---|---|---|
-| typical | 0.56 | 0.03 | +0.24 | DM3S | +0.11 | HS_T | LS_T |
-| slow_cold | 0.52 | 0.03 | -0.23 | DM3S | +0.55 | HS_SC | LS_SC |
-| slow_hot | 0.56 | 0.03 | -0.19 | DM3S | -0.62 | HS_SH | LS_SH |
-| fast_hot | 0.64 | 0.03 | +0.96 | DM3S | -0.95 | HS_FH | LS_FH |
+| typical | 0.55 / 0.56 | 0.03 | +0.24 | 0.23 | +0.11 / +0.03 | 1.16 | 0.56 |
+| slow_cold | 0.48 / 0.55 | 0.03 | -0.26 | 0.23 | +0.55 / +0.48 | 1.03 | 0.60 |
+| slow_hot | 0.52 / 0.61 | 0.03 | -0.19 | 0.23 | -0.55 / -0.62 | 0.04 | 1.69 |
+| fast_hot | 0.64 / 0.56 | 0.03 | +0.98 | 0.23 | -0.87 / -0.95 | 1.01 | 0.80 |
 
 The high side closes at every corner this way, and the low side is short at
 slow_hot by the gain stage's low gain there. The per-corner sum rests on the
-gain stage staying as it is: if the gain stage is corrected over temperature
-alone, the detector's 0.96 dB at fast_hot is no longer offset and the high
-side there rises to about FH_ALONE dB. Any correction of alpha or of the input
+gain stage staying as it is. If the gain stage is corrected over temperature
+alone, the detector's 0.98 dB at fast_hot is no longer offset and the high
+side there rises to about 1.88 dB. Any correction of alpha or of the input
 coupling should therefore act on the detector's FVF as well, for example
 through the detector's own FVF current.
 
