@@ -77,6 +77,11 @@ detector alone. What is reachable without touching the gain stage is +0.53 to
 -0.98 dB, set by alpha, the input coupling and the rectifier at 36 mVpp. The
 threshold budget carries these measured figures.
 
-detector_transfer was not rerun after the Rhold change. Before it, with the
-harness at typical, tau was 88.4 ns, attack 147 ns, decay 263 ns and the
-ripple 0.35 mVpp. Tau scales with Rhold, so about 92 ns is expected.
+detector_transfer on the present netlist at typical
+(`signoff sim benches/blocks.toml detector_transfer --corner typical`,
+schematic) reads 872.2 mV at 400 mVpp, 74.40 mV at 36 mVpp and 310.9 mV at
+142 mVpp, with the 36 mVpp reading 0.47 dB low and the 142 mVpp reading
+0.04 dB high against the 400 mVpp scale. Tau is 90.3 ns, attack 151 ns, decay
+268 ns and the ripple 0.35 mVpp, under half the smallest hysteresis. The other
+corners of detector_transfer were not rerun, because one run takes about 25
+minutes with the macro's load on the shared machine.
