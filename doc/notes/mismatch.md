@@ -52,6 +52,9 @@ With the four samples of seed 2 (`--samples 4 --seed 2`) added, 14 samples:
 The mean of the 36 mVpp reading is the detector's systematic error at typical
 on the macro's load (see the note on the detector scale with the macro's
 load), and the sigma is the mismatch item of the threshold budget. No sample
-failed. The detector was sampled at typical only, because a sample takes 7
-to 10 minutes on the shared machine and forty of them did not fit. slow_cold,
-slow_hot and fast_hot are not sampled.
+failed. Ten samples were run at typical only, because a sample takes 7 to 10 minutes
+on the shared machine and forty of them did not fit. Two samples at fast_hot
+(`--corner fast_hot --samples 2 --seed 1`) read 36 mVpp at 67.94 and
+68.22 mV (-1.02 and -0.98 dB against 76.4 mV) and 400 mVpp at 809.2 and
+811.3 mV, which is too few for a sigma. slow_cold and slow_hot were not
+sampled.

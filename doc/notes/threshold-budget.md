@@ -17,7 +17,7 @@ corner is named.
 | hysteresis, half | 0.14 dB (1.45 mV) | fast_hot | comparator_offset |
 | ladder, t0 against 90 mV | 0.03 dB | slow_hot | ladder_taps |
 | detector scale and proportionality at 36 mVpp | 0.98 dB low | fast_hot | detector_mismatch without mismatch |
-| detector mismatch, 3 sigma at 36 mVpp | 0.23 dB (sigma 0.078 dB) | typical | detector_mismatch, 10 samples |
+| detector mismatch, 3 sigma at 36 mVpp | 0.23 dB (sigma 0.078 dB), 0.26 dB over 14 samples | typical | detector_mismatch, 10 samples |
 | gain, codes 0111 and 1111 | 0.55 dB high | slow_cold | gain |
 
 Commands (schematic):
