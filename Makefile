@@ -38,13 +38,21 @@ test-rtl: $(BUILD)/sequencer_tb
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/sequencer_tb.log
 
 # SIGN-OFF
-signoff: rtl
-	$(SIGNOFF) run signoff/mintide.toml
+# Every configuration in signoff/, the drawn core before the macro that simulates it
+CONFIGS := signoff/pga_core.toml $(filter-out signoff/pga_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl test-rtl
-	$(SIGNOFF) run signoff/mintide.toml | tee $(BUILD)/signoff.log
-	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	grep -c . signoff/pending >/dev/null && echo "open items:" && grep -v '^#' signoff/pending
+signoff: all
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+test: all test-rtl
+	for config in $(CONFIGS); do \
+		log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
+		$(SIGNOFF) run $$config | tee $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	done
+	cp $(BUILD)/signoff_mintide.log $(BUILD)/signoff.log
+	echo "open items:"
+	grep -v '^#' signoff/pending | grep .
 
 demo: rtl
 	$(SIGNOFF) sim signoff/mintide.toml step_up --corner typical
@@ -60,8 +68,8 @@ blocks: rtl
 
 # Runs outside CI, recorded in doc/notes/corner-crossings.md and doc/notes/mismatch.md
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
-CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_transfer gain noise loops levels_ends step_up
-JOBS ?= 4
+CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_mismatch gain noise loops levels_ends step_up
+JOBS ?= 5
 
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
