@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any circuit work, by
 working concrete cases through it at the worst corner. A second reading later
-added cases C1 to C4. Each row gives the failing case, its severity, what was
+added cases C1 to C4, and a review of the first whole circuit added F1 to
+F7. Each row gives the failing case, its severity, what was
 done and the run that covers it.
 
 .. list-table::
@@ -116,3 +117,76 @@ done and the run that covers it.
        at least two CLK periods after both are valid.
      - sequencer testbench starts in power-down; the reset test in Icarus is
        pending
+   * - F1
+     - At slow_cold every whole-circuit operating point converged only by
+       ngspice's transient fallback, and at ss, -40 C, 3.6 V one mismatch
+       draw found none. In power-down xbias.n2, the CMFB tail and oa, the
+       detector's pc, the rectifiers' o and every comparator's mirror2 were
+       held by leakage alone.
+     - blocking
+     - Every node that power-down leaves between two off devices has a
+       minimum-size switch to a rail (notes on the power-down operating
+       point, the gain stage's and the detector's floating nodes).
+     - powerdown_op at ss, -40 C, 3.6 V with ten mismatch samples and with
+       best-case passives; no transient-fallback note in the whole sign-off
+   * - F2
+     - The gain fell with temperature and moved with the passive corner: the
+       21 dB code ran from 19.60 to 21.58 dB over the corners and crossings,
+       and code 0 from -0.89 to +0.39 dB.
+     - major
+     - Degeneration switches eight times wider, the mirror's cascode bias
+       taken from the common mode of X, 8 pF coupling, RL and R scaled by
+       1.3, a 3.0 dB k step, and every code centred over the nine corners
+       (note on the gain over corners).
+     - gain bench at the four corners and the five crossings, extracted
+   * - F3
+     - The detector's FVF loops and the rectifiers' error-amplifier loops had
+       no measured margin, and the gain stage's FVF kill used a device
+       probe, which fails on an extracted netlist.
+     - major
+     - The loops bench breaks every FVF loop by a kill value taken from nets
+       only, carries the real detector on the gain stage's inputs, puts the
+       detector's FVF margin into fvf_pm_deg and prints rectifier_pm_deg
+       (note on loop breaking from nets).
+     - loops bench, fvf_phase_margin and cmfb_phase_margin rows at every
+       corner; planted fault on the detector's level-shift capacitor
+   * - F4
+     - The detector read 0.55 dB lower in the whole circuit than in its
+       block bench, and 0.56 dB low at fast_hot.
+     - major
+     - The block benches now load the detector exactly as the macro does
+       (detector harness), which removed the 0.55 dB. The corner spread comes
+       from the FVF's alpha, the input coupling and the rectifier at small
+       inputs, none of them a resistor ratio. It is measured and carried in
+       the threshold budget, and stays open (note on the detector scale with
+       the macro's load).
+     - detector_mismatch at the four corners and the crossings; pending row
+       detector_scale
+   * - F5
+     - The linear threshold budget at the 90 mV tap summed 1.62 dB against
+       the 1.42 dB allowance.
+     - major
+     - Every item was measured at each corner (comparator offset from 60
+       instances, hysteresis, ladder, detector scale and mismatch, gain), and
+       the items are added with their signs at each corner. The budget does
+       not close at every corner and stays open (note on the threshold
+       budget).
+     - threshold budget note; the model's 0.25 dB sweeps (pending); pending
+       row threshold_budget
+   * - F6
+     - Each change of k moved the output common mode by up to 153 mV for
+       about 50 ns.
+     - minor
+     - Bypass capacitors on ibias, vbp and the cascode line, so that
+       charging a cascode gate and the complement's drain swing no longer
+       pull the shared lines. The remaining step is 7 to 11 mV in the block
+       bench. The wider degeneration switches of F2 now kick the common mode
+       by 250 to 344 mV at a change of d, which stays open (notes on the k
+       hand-over and on the degeneration switch step).
+     - k_handover and d_handover block benches at the four corners; pending
+       row degeneration_switch_step
+   * - F7
+     - Most devices of pga_core carried no reason for their size.
+     - minor
+     - Every device of pga_core has a short reason beside it.
+     - reading the netlist

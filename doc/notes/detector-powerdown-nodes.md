@@ -47,6 +47,6 @@ within 50 mV of a rail
 (`signoff sim benches/blocks.toml powerdown_nodes --corner slow_cold`, and
 with `--at vdd=3.6`, schematic). The current drawn from vdd by these blocks
 together with the gain stage and input bias is 42 nA at fast_hot
-(`--corner fast_hot`, schematic). Two nodes of the gain stage still sit
-between the rails in power-down (the CMFB amplifier's oa and tail, 2.85 V
-and 2.30 V at slow_cold).
+(`--corner fast_hot`, schematic). The gain stage's CMFB nodes oa and tail,
+which this bench showed at 2.85 V and 2.30 V at slow_cold, were tied to VDD
+in the same round (see the note on floating nodes of the gain stage).
