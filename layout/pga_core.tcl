@@ -55,18 +55,18 @@ set devices {
     XM1N   nmos  200   0.5   2 10 {yn gn xn}
     XM2N   nmos  25    0.5   2 10 {xn yn vss}
 
-    XRD0A  rppd  2     17.11 - 1  {xp d0a}
+    XRD0A  rppd  2     18.52 - 1  {xp d0a}
     XMD0   nmos  80    0.5   4 2  {d0a vdd d0b}
-    XRD0B  rppd  2     17.11 - 1  {d0b xn}
+    XRD0B  rppd  2     18.52 - 1  {d0b xn}
     XRD1A  rppd  2     14.18 - 1  {xp d1a}
     XMD1   nmos  80    0.5   4 2  {d1a sd0 d1b}
     XRD1B  rppd  2     14.18 - 1  {d1b xn}
-    XRD2A  rppd  4     13.89 - 1  {xp d2a}
+    XRD2A  rppd  4     13.50 - 1  {xp d2a}
     XMD2   nmos  160   0.5   4 2  {d2a sd1 d2b}
-    XRD2B  rppd  4     13.89 - 1  {d2b xn}
-    XRD3A  rppd  8     12.96 - 1  {xp d3a}
+    XRD2B  rppd  4     13.50 - 1  {d2b xn}
+    XRD3A  rppd  8     12.68 - 1  {xp d3a}
     XMD3   nmos  320   0.5   8 2  {d3a sd2 d3b}
-    XRD3B  rppd  8     12.96 - 1  {d3b xn}
+    XRD3B  rppd  8     12.68 - 1  {d3b xn}
 
     XMW1   nmos  2     0.5   2 1  {vcn sk vck}
     XMW2   nmos  2     0.5   2 1  {vck skb vss}

@@ -70,18 +70,18 @@ XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32
 * at slow_hot, which took 0.33 dB off code 0 when hot. The halves are set so
 * that each code's spread over the corners and crossings is centred on its
 * nominal gain at 71 MHz from the source.
-XRD0A xp d0a vss rppd w=2u l=17.11u b=0 $ R0 half, 2.25 kOhm
+XRD0A xp d0a vss rppd w=2u l=18.52u b=0 $ R0 half, 2.43 kOhm
 XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.5% of R0
-XRD0B d0b xn vss rppd w=2u l=17.11u b=0 $ R0 half
+XRD0B d0b xn vss rppd w=2u l=18.52u b=0 $ R0 half
 XRD1A xp d1a vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
 XMD1 d1a sd0 d1b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.6% of the branch
 XRD1B d1b xn vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
-XRD2A xp d2a vss rppd w=4u l=13.89u b=0 $ 919 Ohm
+XRD2A xp d2a vss rppd w=4u l=13.50u b=0 $ 893 Ohm
 XMD2 d2a sd1 d2b vss sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ 11 Ohm, 0.6% of the branch
-XRD2B d2b xn vss rppd w=4u l=13.89u b=0 $ 919 Ohm
-XRD3A xp d3a vss rppd w=8u l=12.96u b=0 $ 430 Ohm
+XRD2B d2b xn vss rppd w=4u l=13.50u b=0 $ 893 Ohm
+XRD3A xp d3a vss rppd w=8u l=12.68u b=0 $ 421 Ohm
 XMD3 d3a sd2 d3b vss sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u $ 5.6 Ohm, 0.7% of the branch
-XRD3B d3b xn vss rppd w=8u l=12.96u b=0 $ 430 Ohm
+XRD3B d3b xn vss rppd w=8u l=12.68u b=0 $ 421 Ohm
 
 * OUTPUT MIRROR
 * Five fixed units and 2.08 switched at their cascode gates, with a complement
