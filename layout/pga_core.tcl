@@ -55,9 +55,9 @@ set devices {
     XM1N   nmos  200   0.5   2 10 {yn gn xn}
     XM2N   nmos  25    0.5   2 10 {xn yn vss}
 
-    XRD0A  rppd  2     18.52 - 1  {xp d0a}
+    XRD0A  rppd  2     18.63 - 1  {xp d0a}
     XMD0   nmos  80    0.5   4 2  {d0a vdd d0b}
-    XRD0B  rppd  2     18.52 - 1  {d0b xn}
+    XRD0B  rppd  2     18.63 - 1  {d0b xn}
     XRD1A  rppd  2     14.18 - 1  {xp d1a}
     XMD1   nmos  80    0.5   4 2  {d1a sd0 d1b}
     XRD1B  rppd  2     14.18 - 1  {d1b xn}
