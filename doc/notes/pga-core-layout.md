@@ -88,49 +88,54 @@ each switch sit in different channels.
 
 `signoff run signoff/pga_core.toml` passes: zero errors in the kit's
 KLayout DRC deck, an LVS match of 98 devices (with the dummies dropped) and
-13 ports, 2762 fF of extracted wiring, the bandwidth row at all four corners,
+13 ports, 2761 fF of extracted wiring, the bandwidth row at all four corners,
 and the layout fault below caught by LVS. Two whole runs took 51 s and 68 s of wall
 time on the shared 8-core machine. `signoff` gives the cell an area of
 54920 um2.
 
 The bandwidth row on the extracted netlist (`signoff run
-signoff/pga_core.toml`, limit at least 140 MHz):
+signoff/pga_core.toml`, limit at least 140 MHz), with the degeneration halves
+re-set on the extracted netlist:
 
 | Corner | bw_min (MHz) |
 |---|---|
-| typical | 185.7 |
-| slow_cold | 188.1 |
-| slow_hot | 162.6 |
-| fast_hot | 172.6 |
+| typical | 185.3 |
+| slow_cold | 187.9 |
+| slow_hot | 162.3 |
+| fast_hot | 172.2 |
 
-The gain bench and the noise bench were run on the extracted netlist with
-`signoff sim CONFIG gain --corner C` and `signoff sim CONFIG noise --corner C`,
-where CONFIG is a scratch copy of signoff/pga_core.toml outside the
-repository with the noise bench added. The schematic figures come from
-`signoff sim signoff/mintide.toml gain` (and noise), which still simulates the
-schematic of pga_core, now without wire loads. Gains are at 71 MHz, code 0 to
-code 7, in dB.
+The extracted gain comes from `signoff sim signoff/mintide.toml gain --corner
+typical,slow_cold,slow_hot,fast_hot -j 2` and the input noise from the same
+command with the noise bench, since signoff/mintide.toml now gives pga_core its
+layout key. The schematic rows come from the gain command with `--schematic`
+and the same halves. Gains are at 71 MHz, code 0 to code 7, in dB.
 
 | Netlist | Corner | Gain, codes 0 to 7 (dB) | bw_min (MHz) | step min / max (dB) | input noise (nV/rtHz) |
 |---|---|---|---|---|---|
-| extracted | typical | 0.68 / 3.69 / 6.31 / 9.32 / 12.20 / 15.21 / 18.15 / 21.16 | 185.7 | 2.62 / 3.01 | 5.97 |
-| extracted | slow_cold | 0.86 / 3.87 / 6.37 / 9.37 / 12.26 / 15.26 / 18.32 / 21.32 | 188.1 | 2.50 / 3.05 | 5.44 |
-| extracted | slow_hot | 0.46 / 3.44 / 5.89 / 8.87 / 11.67 / 14.64 / 17.46 / 20.44 | 162.6 | 2.45 / 2.98 | 7.38 |
-| extracted | fast_hot | 0.44 / 3.45 / 6.08 / 9.09 / 11.86 / 14.87 / 17.53 / 20.54 | 172.6 | 2.63 / 3.01 | 6.94 |
-| schematic | typical | 0.15 / 3.15 / 6.23 / 9.23 / 12.26 / 15.25 / 18.28 / 21.28 | 217.1 | 3.00 / 3.08 | 6.12 |
-| schematic | slow_cold | 0.21 / 3.19 / 6.24 / 9.23 / 12.29 / 15.27 / 18.40 / 21.38 | 215.4 | 2.98 / 3.13 | 5.52 |
-| schematic | slow_hot | -0.18 / 2.81 / 5.81 / 8.79 / 11.77 / 14.76 / 17.70 / 20.69 | 191.0 | 2.94 / 3.00 | 7.56 |
-| schematic | fast_hot | -0.01 / 3.00 / 6.03 / 9.04 / 11.95 / 14.96 / 17.76 / 20.77 | 205.8 | 2.80 / 3.03 | 7.13 |
+| extracted | typical | 0.15 / 3.16 / 6.03 / 9.04 / 12.19 / 15.20 / 18.23 / 21.24 | 185.3 | 2.87 / 3.15 | 5.94 |
+| extracted | slow_cold | 0.35 / 3.35 / 6.08 / 9.09 / 12.25 / 15.25 / 18.40 / 21.40 | 187.9 | 2.73 / 3.16 | 5.41 |
+| extracted | slow_hot | -0.04 / 2.94 / 5.61 / 8.59 / 11.65 / 14.63 / 17.54 / 20.52 | 162.3 | 2.67 / 3.06 | 7.34 |
+| extracted | fast_hot | -0.10 / 2.91 / 5.80 / 8.81 / 11.85 / 14.85 / 17.61 / 20.62 | 172.2 | 2.76 / 3.04 | 6.91 |
+| schematic | typical | -0.46 / 2.54 / 5.93 / 8.93 / 12.24 / 15.24 / 18.36 / 21.36 | 216.8 | 3.00 / 3.40 | not run |
+| schematic | slow_cold | -0.39 / 2.59 / 5.95 / 8.93 / 12.28 / 15.26 / 18.49 / 21.47 | 215.1 | 2.98 / 3.36 | not run |
+| schematic | slow_hot | -0.77 / 2.21 / 5.52 / 8.50 / 11.76 / 14.74 / 17.79 / 20.77 | 190.6 | 2.98 / 3.31 | not run |
+| schematic | fast_hot | -0.61 / 2.40 / 5.74 / 8.75 / 11.94 / 14.95 / 17.84 / 20.86 | 205.4 | 2.89 / 3.34 | not run |
 
-The extracted codes 0 and 1 sit 0.5 to 0.6 dB above the schematic, so the
-smallest step (code 1 to 2) drops to 2.45 dB at slow_hot. The wiring part of
-each off switch's drain-source capacitance (17.6 fF across XMD3, 8.8 fF
-across XMD2, 4.4 fF across XMD1 in the extraction) bypasses its branch at
-71 MHz and lowers the degeneration of the low codes. With every extracted
-capacitor scaled to 51% (a scratch netlist given as `extracted`), code 0 at
-typical came to 0.53 dB, against 0.68 dB with all of them. The rows on the gain
-steps (at least 2 dB, at most 4 dB) still hold on these figures, but the
-margin of the smallest step is less than half of the schematic's.
+On the first extraction, with the halves set on the schematic (17.11, 14.18,
+13.89 and 12.96 um), codes 0 and 1 sat 0.5 to 0.6 dB above the schematic
+(code 0 at 0.68 dB at typical and 0.95 dB at ss, -40 C, 3.6 V), and the
+smallest step (code 1 to 2) fell to 2.41 dB at ff, 125 C, 3.6 V, wcs. The
+wiring part of each off switch's drain-source capacitance (17.6 fF across
+XMD3, 8.8 fF across XMD2, 4.4 fF across XMD1 in the extraction) bypasses its
+branch at 71 MHz and lowers the degeneration of the low codes. With every
+extracted capacitor scaled to 51% (a scratch netlist given as `extracted`),
+code 0 at typical came to 0.53 dB, against 0.68 dB with all of them.
+
+The halves are now set on the extracted netlist instead (R0 18.63 um, R2
+13.50 um, R3 12.68 um, R1 unchanged at 14.18 um). The extracted code 0
+still reads 0.6 dB above the schematic's, and the new halves allow for it. The
+wiring was left as drawn. The note on the gain over
+corners gives the nine-corner table and what remains outside 0.5 dB.
 
 ## Layout fault
 

@@ -66,9 +66,10 @@ account for about 0.15 dB.
 - The switched mirror units are 10.4 um (2.08 units), which makes the k step
   3.0 dB instead of 2.92 dB, so that the even and odd codes of one
   degeneration level share one centre.
-- The degeneration halves are set so that the middle of each code's spread
-  over the nine corners lies on 3n dB. Typical therefore reads 0.1 to 0.2 dB
-  high.
+- The degeneration halves were set so that the middle of each code's spread
+  over the nine corners lay on 3n dB on the schematic (17.11, 14.18, 13.89 and
+  12.96 um). Typical therefore read 0.1 to 0.2 dB high. They are now set on
+  the extracted layout (see below).
 
 The follower's temperature dependence is what remains. It is largest on the
 18 and 21 dB codes, which span 0.86 dB over the nine corners, against 0.54
@@ -92,7 +93,8 @@ Gain in dB at 71 MHz, before the fix (`signoff sim signoff/mintide.toml gain
 | ss, 125 C, 3.0 V, bcs | -0.89 | 2.03 | 5.03 | 7.96 | 10.91 | 13.84 | 16.68 | 19.60 | 197 |
 | ff, 125 C, 3.6 V, wcs | 0.22 | 3.14 | 6.08 | 9.00 | 11.99 | 14.91 | 17.88 | 20.80 | 191 |
 
-After the fix, from the same commands (schematic):
+After the fix, from the same commands (schematic, with the halves set on the
+schematic):
 
 | Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz |
 |---|---|---|---|---|---|---|---|---|---|
@@ -128,6 +130,63 @@ Other figures of the gain stage after the fix, at the four corners
 
 The FVF phase margin fell from 68 deg to 58 deg at typical, and pga_core
 draws 23 uA more at typical (1.337 mA before).
+
+## Extracted layout
+
+Once pga_core was drawn, the same gain commands simulate its extracted
+netlist. With the halves set on the schematic, codes 0 and 1 read 0.5 to
+0.6 dB higher than on the schematic, and the smallest step fell to 2.41 dB
+(ff, 125 C, 3.6 V, wcs). The wiring capacitance across the off switches
+bypasses their branches at 71 MHz (see the note on the layout of pga_core).
+Over the nine corners code 0 ran from 0.26 to 0.95 dB, and the middle of the
+spread of codes 2 and 3 was 0.17 dB high.
+
+We re-set the halves on the extracted netlist. R1 is kept, because the
+layout fault's patch carries its table lines as context, so R0 alone moves
+codes 0 and 1 against codes 2 and 3.
+
+| Branch | Width (um) | Half length before (um) | Half length now (um) |
+|---|---|---|---|
+| R0 (XRD0A, XRD0B) | 2 | 17.11 | 18.63 |
+| R1 (XRD1A, XRD1B) | 2 | 14.18 | 14.18 |
+| R2 (XRD2A, XRD2B) | 4 | 13.89 | 13.50 |
+| R3 (XRD3A, XRD3B) | 8 | 12.96 | 12.68 |
+
+The switches and the wiring are unchanged. Gain in dB at 71 MHz on the
+extracted layout, from `signoff sim signoff/mintide.toml gain --corner
+typical,slow_cold,slow_hot,fast_hot -j 2` and `signoff sim
+benches/crossings.toml gain --corner
+slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs -j 2`:
+
+| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz | step min / max dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.15 | 3.16 | 6.03 | 9.04 | 12.19 | 15.20 | 18.23 | 21.24 | 185.3 | 2.87 / 3.15 |
+| slow_cold | 0.35 | 3.35 | 6.08 | 9.09 | 12.25 | 15.25 | 18.40 | 21.40 | 187.9 | 2.73 / 3.16 |
+| slow_hot | -0.04 | 2.94 | 5.61 | 8.59 | 11.65 | 14.63 | 17.54 | 20.52 | 162.3 | 2.67 / 3.06 |
+| fast_hot | -0.10 | 2.91 | 5.80 | 8.81 | 11.85 | 14.85 | 17.61 | 20.62 | 172.2 | 2.76 / 3.04 |
+| ss, -40 C, 3.6 V | 0.44 | 3.45 | 6.18 | 9.19 | 12.35 | 15.35 | 18.50 | 21.51 | 188.8 | 2.73 / 3.15 |
+| ff, 125 C, 3.0 V | -0.19 | 2.81 | 5.70 | 8.70 | 11.73 | 14.73 | 17.49 | 20.49 | 170.9 | 2.76 / 3.03 |
+| ss, -40 C, 3.0 V, bcs | 0.01 | 3.03 | 6.03 | 9.05 | 12.26 | 15.27 | 18.37 | 21.38 | 204.0 | 3.01 / 3.21 |
+| ss, 125 C, 3.0 V, bcs | -0.28 | 2.72 | 5.64 | 8.64 | 11.72 | 14.72 | 17.51 | 20.50 | 168.3 | 2.79 / 3.08 |
+| ff, 125 C, 3.6 V, wcs | 0.25 | 3.26 | 5.90 | 8.90 | 11.90 | 14.91 | 17.77 | 20.77 | 165.0 | 2.64 / 3.01 |
+
+Codes 0 to 5 are within 0.5 dB of 3n dB (largest error 0.45 dB, code 1 at
+ss, -40 C, 3.6 V). Codes 6 and 7 are not. Their spread is centred on 18 and
+21 dB to within 0.01 dB, but it is 1.01 and 1.02 dB wide. The 18 dB code runs
+from 17.495 to 18.505 dB and the 21 dB code from 20.491 to 21.512 dB, low at
+ff, 125 C, 3.0 V and high at ss, -40 C, 3.6 V. With the halves set on the
+schematic these codes spanned 0.86 dB there. Against the schematic with the
+same halves (the gain command with `--schematic`), the extracted 21 dB code
+is 0.24 to 0.25 dB lower at slow_hot and fast_hot and 0.07 to 0.12 dB lower
+at slow_cold and typical, which follows the lower extracted bandwidth at the
+hot corners. No length of the halves takes that back, because all four
+branches are rppd like RL.
+
+The input noise on the extracted layout (`signoff sim signoff/mintide.toml
+noise --corner typical,slow_cold,slow_hot,fast_hot -j 2`, limit at most
+10 nV/rtHz) is 5.94, 5.41, 7.34 and 6.91 nV/rtHz at typical, slow_cold,
+slow_hot and fast_hot. `signoff run signoff/pga_core.toml` passes with these
+halves (DRC, LVS, the bandwidth row and the layout fault).
 
 ## Costs
 
