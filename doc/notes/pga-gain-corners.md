@@ -182,6 +182,13 @@ at slow_cold and typical, which follows the lower extracted bandwidth at the
 hot corners. No length of the halves takes that back, because all four
 branches are rppd like RL.
 
+Wider switches were tried once. With XMD0, XMD2 and XMD3 at twice their width
+(XMD1 is fixed by the same patch), the same two gain commands on the
+extracted layout narrowed codes 6 and 7 by only 0.007 dB a side. The larger
+drain-source capacitance of the off switches raised code 0 by about 1 dB,
+the smallest step fell to 1.84 dB at slow_hot, and the cell grew to
+68257 um2, so the switches were kept at their widths.
+
 The input noise on the extracted layout (`signoff sim signoff/mintide.toml
 noise --corner typical,slow_cold,slow_hot,fast_hot -j 2`, limit at most
 10 nV/rtHz) is 5.94, 5.41, 7.34 and 6.91 nV/rtHz at typical, slow_cold,
