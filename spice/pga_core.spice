@@ -69,7 +69,7 @@ XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32
 * typical. At an eighth of this width XMD0 was 180 Ohm at typical and 309 Ohm
 * at slow_hot, which took 0.33 dB off code 0 when hot. The halves are set so
 * that each code's spread over the corners and crossings is centred on its
-* nominal gain at 71 MHz from the source.
+* nominal gain at 71 MHz from the source on the extracted layout.
 XRD0A xp d0a vss rppd w=2u l=18.63u b=0 $ R0 half, 2.45 kOhm
 XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.5% of R0
 XRD0B d0b xn vss rppd w=2u l=18.63u b=0 $ R0 half
