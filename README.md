@@ -91,20 +91,33 @@ The project needs these on the machine:
 - Icarus Verilog (iverilog, vvp), for the sequencer in the whole-circuit
   benches through d_cosim and for its testbench
 - GNU make
+- Magic with the kit's technology files, which draws pga_core from
+  layout/pga_core.tcl, and KLayout with its Python module (klayout), which
+  adds the rppd marker layer to the GDS and draws the layout picture
 - `signoff`, the project's sign-off command, which runs every bench at its
   corners and holds each figure to the specification. Its last line is the
   verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
   failure is on the pending list, signoff/pending.
 
-`.ci/run` installs the Debian packages that are missing and stops if the kit
-or `signoff` is not there.
+`.ci/run` installs the Debian packages that are missing, installs the klayout
+package from PyPI if the Python it uses lacks it, and stops if the kit or
+`signoff` is not there.
 
 ## Use
 
 ```
 make demo    # the 21 dB upward step at the typical corner, with its figures
-make test    # sequencer testbench, then signoff run on signoff/mintide.toml, then the open items
+make test    # sequencer testbench, signoff run on signoff/pga_core.toml and signoff/mintide.toml, then the open items
+make layout  # build/gds/pga_core.gds from the Magic script
 ```
+
+`make crossings` runs the block benches, levels_ends and step_up at the
+crossings of the supply, temperature and passive ranges (benches/crossings.toml),
+and the power-down operating point at ss, -40 C, 3.6 V with ten mismatch
+samples. `make mismatch` runs levels_ends with ten mismatch samples at
+typical, slow_cold and fast_hot, and the comparator and detector mismatch
+benches at every corner. Neither runs in CI. Their results are in
+doc/notes/corner-crossings.md and doc/notes/mismatch.md.
 
 `make blocks` runs the block benches that have no row of their own (bias
 start-up, level shifters, ladder taps, comparator trip points, reference
@@ -144,8 +157,9 @@ way at power-up.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; pga and mintide are the parents |
+| layout/ | the Magic script that draws pga_core, the marker-layer step and the picture script |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, and benches/blocks.toml for the block benches |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | the sequencer testbench |
+| signoff/ | the sign-off configurations (the macro, and pga_core as a drawn block), the specification's limits and the pending list |
+| tests/ | the sequencer testbench; tests/faults/ holds the planted faults |
 | doc/ | the design review table and the design notes |
