@@ -20,13 +20,38 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/gds/pga_core.gds
+layout: $(BUILD)/gds/pga_core.gds $(BUILD)/pex/pga_core.spice
 
 $(BUILD)/gds/pga_core.gds: layout/pga_core.tcl layout/extblock.py
 	mkdir -p $(BUILD)/gds
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pga_core.tcl > $(BUILD)/gds/pga_core.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The netlist that the sign-off simulates for pga_core (layout/extract.tcl).
+# Read back from the GDS, every labelled net is a port of Magic's subcircuit.
+# The header is replaced by the schematic's, so that the inner labels name
+# inner nets. A port that Magic does not have is left unconnected and named
+# here; LVS in the sign-off refuses such a layout. Capacitors to metal that
+# reaches no device (floating pieces, which would leave the operating point
+# singular) are left out. The MOS get pre_layout=0: the kit's models
+# otherwise add their own estimate of the overlap and fringe capacitance,
+# which the extraction already holds.
+$(BUILD)/pex/pga_core.spice: $(BUILD)/gds/pga_core.gds layout/extract.tcl
+	mkdir -p $(BUILD)/pex
+	rm -f $@ $(BUILD)/pex/pga_core_flat.spice
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/pex/extract.log 2>&1
+	header=$$(grep -m1 '^\.subckt pga_core ' spice/pga_core.spice); \
+	magic_ports=" $$(awk '/^\.subckt /{on=1; $$1=$$2=""; print; next} on&&/^\+/{$$1=""; print; next} {on=0}' $(BUILD)/pex/pga_core_flat.spice | tr -s ' \n' '  ') "; \
+	for port in $${header#.subckt pga_core }; do \
+		case "$$magic_ports" in *" $$port "*) ;; *) echo "warning: pga_core port $$port is on no device of the layout" ;; esac; \
+	done; \
+	awk -v header="$$header" '/^\.subckt /{print header; skip=1; next} skip&&/^\+/{next} /^\.ends/{print ".ends pga_core"; skip=0; next} {skip=0; print}' $(BUILD)/pex/pga_core_flat.spice > $(BUILD)/pex/pga_core.ports.spice
+	awk 'NR==FNR {if ($$1 ~ /^X/) for (i = 2; i <= 5 && $$i !~ /=/; i++) on_device[$$i] = 1; next} \
+		$$1 ~ /^C/ && !(($$2 in on_device) && ($$3 in on_device)) {dropped++; next} \
+		$$1 ~ /^X/ && / sg13_hv_[np]mos / {print $$0 " pre_layout=0"; next} {print} \
+		END {print "* " dropped+0 " capacitors to metal that reaches no device left out"}' \
+		$(BUILD)/pex/pga_core.ports.spice $(BUILD)/pex/pga_core.ports.spice > $@
 
 $(BUILD)/sequencer_tb: rtl/sequencer.sv tests/sequencer_tb.sv
 	mkdir -p $(BUILD)
@@ -71,11 +96,11 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
 CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_mismatch gain noise loops levels_ends step_up
 JOBS ?= 5
 
-crossings: rtl
+crossings: rtl layout
+	$(SIGNOFF) sim benches/crossings.toml powerdown_op -j $(JOBS) --corner slow_cold_high,slow_cold_high_bcs --samples 10 --out $(BUILD)/crossings_op | tee $(BUILD)/crossings_op.log
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
-	$(SIGNOFF) sim benches/crossings.toml powerdown_op -j $(JOBS) --corner slow_cold_high --samples 10 --out $(BUILD)/crossings_op | tee $(BUILD)/crossings_op.log
 
-mismatch: rtl
+mismatch: rtl layout
 	$(SIGNOFF) sim signoff/mintide.toml levels_ends -j $(JOBS) --corner typical,slow_cold,fast_hot --samples 10 --out $(BUILD)/mismatch/levels_ends | tee $(BUILD)/mismatch_levels_ends.log
 	$(SIGNOFF) sim benches/blocks.toml comparator_offset -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 2 --seed 1 --out $(BUILD)/mismatch/comparator | tee $(BUILD)/mismatch_comparator.log
 	$(SIGNOFF) sim benches/blocks.toml detector_mismatch -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/detector | tee $(BUILD)/mismatch_detector.log

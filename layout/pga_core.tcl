@@ -597,8 +597,14 @@ foreach trunk $trunks {
     rect [expr {$tx - $half}] $bottom [expr {$tx + $half}] $top metal4
 }
 
-# PORTS
-foreach net $ports {
+# LABELS
+# Every port, and every inner net as well, so that the extracted netlist keeps
+# the schematic's net names for the benches that reach inside the core.
+set inner {}
+foreach net [lsort [array names keys]] {
+    if {[lsearch -exact $ports $net] < 0} {lappend inner $net}
+}
+foreach net [concat $ports $inner] {
     if {![info exists keys($net)]} {
         puts "port $net reaches no device"
         continue
@@ -620,7 +626,7 @@ foreach net $ports {
         box [snap $x]um [snap [expr {$ty - $half}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$ty + $half}]]um
         label $net c metal3
     }
-    port make
+    if {[lsearch -exact $ports $net] >= 0} {port make}
 }
 
 # OUTPUT
