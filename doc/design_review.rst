@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before any circuit work, by
 working concrete cases through it at the worst corner. A second reading later
 added cases C1 to C4, and a review of the first whole circuit added F1 to
-F7. Each row gives the failing case, its severity, what was
+F7, and the drawn core F8 and F9. Each row gives the failing case, its severity, what was
 done and the run that covers it.
 
 .. list-table::
@@ -190,3 +190,23 @@ done and the run that covers it.
      - minor
      - Every device of pga_core has a short reason beside it.
      - reading the netlist
+   * - F8
+     - With pga_core simulated from the sign-off's finger-split extraction
+       (452 devices, 1467 capacitors), step_up at slow_cold passed the
+       30-minute limit of a run and the whole CI run did not finish in 78
+       minutes.
+     - major
+     - layout/extract.tcl merges parallel fingers (M, which the kit's models
+       take as their multiplier and mismatch area) and leaves out coupling
+       under 0.5 fF; the MOS get pre_layout=0; the sign-off simulates that
+       netlist (note on the run time of the extracted core). CI takes 57
+       minutes, which stays open.
+     - gain bench against the sign-off's extraction at slow_hot; whole
+       sign-off on a clean clone; pending row ci_wall_time
+   * - F9
+     - With the extracted core the output common mode at READY is 65.9 mV
+       from 0.75 VDD at slow_cold (9.8 mV with the schematic).
+     - major
+     - Not fixed yet (note on the wake-up common mode).
+     - wake bench; pending row wake_common_mode
+

@@ -29,58 +29,61 @@ AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 ## Results
 
-Every figure below is from the schematic, taken from the whole sign-off run
-(`signoff run signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a
-clean clone on 2026-12-23. The typical column is the typical corner, and
-the worst column is the worst over the corners that the row names (typical,
-slow_cold, slow_hot and fast_hot, with two mismatch samples each for the
-step rows).
+Every figure below comes from the whole sign-off (`signoff run
+signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
+2026-12-23 at commit 0a80db6. In that run pga_core is simulated from its
+extracted layout (layout/extract.tcl) and every other block from its
+schematic, so the view column says "extracted core" for each row. The worst
+column is the worst over the corners that the row names (typical, slow_cold,
+slow_hot and fast_hot, with two mismatch samples each for the step rows); the
+range is over the same runs.
 
-| row | limit | typical | worst | where |
-|---|---|---|---|---|
-| step_up_low (Vpp, 400 ns to 1 us after a 21 dB upward step) | at least 0.28 | 0.400 | 0.380 | fast_hot |
-| step_up_high (Vpp) | at most 0.56 | 0.404 | 0.414 | slow_cold |
-| step_down_low (Vpp, 2 to 2.5 us after a 21 dB downward step) | at least 0.28 | 0.396 | 0.352 | fast_hot |
-| step_down_high (Vpp) | at most 0.56 | 0.398 | 0.418 | slow_cold |
-| levels_low (Vpp, 36 to 400 mVpp every 1.5 dB) | at least 0.28 | 0.400 | | typical only |
-| levels_high (Vpp) | at most 0.56 | 0.481 | | typical only |
-| levels_ends_low (Vpp, 36, 142 and 400 mVpp) | at least 0.28 | 0.401 | 0.361 | fast_hot |
-| levels_ends_high (Vpp) | at most 0.56 | 0.406 | 0.428 | slow_cold |
-| gain_step_min (dB) | at least 2 | 2.92 | 2.80 | fast_hot |
-| gain_step_max (dB) | at most 4 | 3.13 | 3.28 | slow_cold |
-| bandwidth (MHz, lowest code) | at least 140 | 218 | 188 | slow_hot |
-| input_noise (nV/rtHz, 21 dB code) | at most 10 | 5.69 | 7.12 | slow_hot |
-| im3_code0 (dBc, 0.2 Vpp) | at most -60 | -76.2 | -72.8 | fast_hot |
-| im3_code7 (dBc, 0.2 Vpp) | at most -60 | -83.8 | -79.2 | fast_hot |
-| im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -63.9 | -60.8 | fast_hot |
-| im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -71.8 | -67.1 | fast_hot |
-| wake_ready (ns) | at most 1000 | 827 | 827 | slow_cold |
-| wake_common_mode (mV) | at most 20 | 2.4 | 5.1 | fast_hot |
-| wake_reset_code (1 = yes) | at least 1 | 1 | 1 | every corner |
-| active_power (mW, 3.3 V, 27 C) | at most 9 | 6.79 | | typical only |
-| power_down_current (uA, 125 C, stretch) | at most 1 | 0.031 | 0.067 | fast_hot |
-| cmfb_phase_margin (deg) | at least 45 | 81.1 | 79.2 | slow_cold |
-| fvf_phase_margin (deg, gain stage) | at least 45 | 66.8 | 64.9 | slow_cold |
+| row | limit | worst | where | range | view |
+|---|---|---|---|---|---|
+| step_up_low (Vpp) | at least 0.28 | 0.395 | fast_hot | 0.395 to 0.426 | extracted core |
+| step_up_high (Vpp) | at most 0.56 | 0.427 | slow_cold | 0.397 to 0.427 | extracted core |
+| step_down_low (Vpp) | at least 0.28 | 0.380 | slow_hot | 0.380 to 0.430 | extracted core |
+| step_down_high (Vpp) | at most 0.56 | 0.430 | slow_cold | 0.381 to 0.430 | extracted core |
+| levels_low (Vpp, typical only) | at least 0.28 | 0.340 | typical | | extracted core |
+| levels_high (Vpp, typical only) | at most 0.56 | 0.414 | typical | | extracted core |
+| levels_ends_low (Vpp) | at least 0.28 | 0.385 | slow_hot | 0.385 to 0.408 | extracted core |
+| levels_ends_high (Vpp) | at most 0.56 | 0.428 | slow_cold | 0.397 to 0.428 | extracted core |
+| gain_step_min (dB) | at least 2 | 2.75 | slow_hot | 2.75 to 2.93 | extracted core |
+| gain_step_max (dB) | at most 4 | 3.18 | slow_cold | 3.05 to 3.18 | extracted core |
+| bandwidth (MHz, lowest code) | at least 140 | 164.7 | slow_hot | 164.7 to 191.4 | extracted core |
+| input_noise (nV/rtHz, 21 dB code) | at most 10 | 7.34 | slow_hot | 5.41 to 7.34 | extracted core |
+| im3_code0 (dBc, 0.2 Vpp) | at most -60 | -68.2 | fast_hot | -81.2 to -68.2 | extracted core |
+| im3_code7 (dBc, 0.2 Vpp) | at most -60 | -74.9 | slow_hot | -85.3 to -74.9 | extracted core |
+| im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -56.1, missed | fast_hot | -69.3 to -56.1 | extracted core |
+| im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -62.9 | slow_hot | -73.9 to -62.9 | extracted core |
+| wake_ready (ns) | at most 1000 | 827.3 | slow_hot | 827.1 to 827.3 | extracted core |
+| wake_common_mode (mV) | at most 20 | 65.9, missed | slow_cold | 1.5 to 65.9 | extracted core |
+| wake_reset_code (1 = yes) | at least 1 | 1 | every corner | | extracted core |
+| active_power (mW, 3.3 V, 27 C) | at most 9 | 6.74 | typical | | extracted core |
+| power_down_current (uA, 125 C, stretch) | at most 1 | 0.063 | fast_hot | 0.013 to 0.063 | extracted core |
+| cmfb_phase_margin (deg) | at least 45 | 65.7 | slow_cold | 65.7 to 73.1 | extracted core |
+| fvf_phase_margin (deg, gain stage and detector) | at least 45 | 53.7 | slow_cold | 53.7 to 58.3 | extracted core |
 
-The same run printed these figures as well, at typical:
+Gain of codes 0 to 7 at 71 MHz from the source, in dB, from the same run's
+gain bench (extracted core):
 
-| figure | value |
+| corner | codes 0 to 7 |
 |---|---|
-| gain of codes 0 to 7 at 71 MHz from the source (dB) | 0.08, 3.00, 6.05, 8.97, 12.05, 14.98, 18.11, 21.03 |
-| CMFB loop gain (dB) | 37.3 |
-| M1 and M2 Vds margin above Vdsat at the current peak, 0.2 Vpp (mV) | 208, 213 |
-| GAIN changes after settling, levels and levels_ends | 0 |
-| step_up judged window start and clock wait, two samples (ns) | 397 and 29, 372 and 3 |
+| typical | 0.10, 3.11, 6.04, 9.05, 12.22, 15.22, 18.27, 21.27 |
+| slow_cold | 0.29, 3.29, 6.10, 9.10, 12.28, 15.28, 18.44, 21.44 |
+| slow_hot | -0.11, 2.87, 5.62, 8.60, 11.69, 14.66, 17.58, 20.56 |
+| fast_hot | -0.14, 2.87, 5.81, 8.82, 11.87, 14.88, 17.64, 20.65 |
 
-The whole sign-off ends SIGNOFF OPEN. The rows not met yet are those of
-parts not built yet: model_agreement (the real-number model), logic_bench and
-logic_reset (the sequencer's bench around the model and its reset test), and
-flow_violations, flow_setup_slack and flow_hold_slack (the sequencer's
-OpenROAD flow). signoff/pending lists them with the other open items. These
-include the detector's FVF loop margin, which the loops bench does not
-measure yet, and the threshold budget, which no longer closes once the
-detector's mismatch at 36 mVpp is counted. The design notes in doc/notes/ give
-the detector's own figures and each design failure met so far.
+That run ended SIGNOFF FAIL on one row, wake_common_mode at slow_cold
+(65.9 mV against 20 mV; 9.8 mV with the schematic of the core), which now
+stands in the pending list with the note on the wake-up common mode. The
+other rows not met are those of parts not built yet: model_agreement,
+logic_bench, logic_reset and the three flow rows. signoff/pending lists them
+with every other open item: the threshold budget and the detector's scale,
+the crossings and mismatch runs that have not been repeated on the present
+netlist, the common-mode step at a change of the d bits, and CI's 57-minute
+wall time against its 30-minute aim. The design notes in doc/notes/ give the
+figures behind each and each design failure met so far.
 
 ## Tools
 
@@ -108,7 +111,7 @@ package from PyPI if the Python it uses lacks it, and stops if the kit or
 ```
 make demo    # the 21 dB upward step at the typical corner, with its figures
 make test    # sequencer testbench, signoff run on signoff/pga_core.toml and signoff/mintide.toml, then the open items
-make layout  # build/gds/pga_core.gds from the Magic script
+make layout  # build/gds/pga_core.gds from the Magic script, and build/pex/pga_core.spice, the netlist that the sign-off simulates
 ```
 
 `make crossings` runs the block benches, levels_ends and step_up at the
@@ -157,7 +160,7 @@ way at power-up.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits; pga and mintide are the parents |
-| layout/ | the Magic script that draws pga_core, the marker-layer step and the picture script |
+| layout/ | the Magic script that draws pga_core, its extraction script, the marker-layer step and the picture script |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, and benches/blocks.toml for the block benches |
 | signoff/ | the sign-off configurations (the macro, and pga_core as a drawn block), the specification's limits and the pending list |

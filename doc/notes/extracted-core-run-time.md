@@ -80,3 +80,11 @@ slow_hot`):
 
 The differences (0.07 dB, 1.5 %) come from the coupling under 0.5 fF that is
 left out.
+
+## Whole sign-off
+
+With this netlist the whole `.ci/run` on a clean clone took 57 minutes of
+wall time and 350 CPU minutes (2026-12-23, commit 0a80db6), against about 78
+minutes without finishing before. That is still above the 30-minute aim; the
+note on run times gives why, and the pending list holds it.
+

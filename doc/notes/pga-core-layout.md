@@ -137,6 +137,18 @@ still reads 0.6 dB above the schematic's, and the new halves allow for it. The
 wiring was left as drawn. The note on the gain over
 corners gives the nine-corner table and what remains outside 0.5 dB.
 
+## Netlist that the sign-off simulates
+
+The figures above are from the sign-off's own extraction, which gives every
+finger its own instance. Since then the sign-off simulates
+build/pex/pga_core.spice from layout/extract.tcl instead, with the fingers
+merged and coupling under 0.5 fF left out (note on the run time of the
+extracted core). In the whole sign-off of 2026-12-23 at commit 0a80db6 it
+gives a lowest-code bandwidth of 164.7 MHz at slow_hot (162.3 MHz above),
+gain steps of 2.75 to 3.18 dB and 7.34 nV/rtHz at slow_hot; the README
+gives the codes at each corner. The layout script labels every inner net as
+well as the ports, so that this netlist keeps the schematic's net names.
+
 ## Layout fault
 
 tests/faults/layout_switch_gate.patch moves the gate of XMD1 from sd0 to sd1
@@ -146,7 +158,8 @@ of the top cell"), so the [[fault]] entry of signoff/pga_core.toml expects lvs.
 
 ## Rebuilding
 
-`make layout` writes build/gds/pga_core.gds and its Magic log. The picture
+`make layout` writes build/gds/pga_core.gds and its Magic log, then
+build/pex/pga_core.spice from layout/extract.tcl. The picture
 doc/pga_core_layout.png comes from `klayout -zz -r layout/plot.py -rd
 gds=build/gds/pga_core.gds -rd png=doc/pga_core_layout.png`.
 

@@ -56,6 +56,6 @@ split PMOS source resistor of the gain stage (between vdd and pcn), and
 dynamic gmin stepping then converges. That midpoint is joined to both rails
 through the resistor halves and the PMOS sources, and settles at VDD.
 
-In the whole sign-off the whole-circuit benches run at the four corners with
-their own mismatch samples. Whether signoff printed a transient-fallback note
-there is recorded with the run in the run-time note.
+The whole sign-off that `.ci/run` made on a clean clone on 2026-12-23 at
+commit 0a80db6, with pga_core from layout/extract.tcl, printed no
+transient-fallback note at any corner.

@@ -30,7 +30,7 @@ wall time of the whole sign-off from below.
 
 ## Whole sign-off
 
-`signoff run signoff/mintide.toml` took 22.9 min of wall time and 134 CPU
+With the schematic of pga_core, `signoff run signoff/mintide.toml` took 22.9 min of wall time and 134 CPU
 minutes (time's real and user), for 50 simulations over the four corners.
 The run before the detector's wake-up fix took 26.1 min and 160 CPU minutes.
 The CI wall time of a whole `.ci/run` on a clean clone is printed at the end
@@ -39,3 +39,22 @@ of its log, and is recorded in the table below.
 | run | wall (min) |
 |---|---|
 | .ci/run on a clean clone, 2026-12-23, whole sign-off OPEN | 22.8 |
+| .ci/run on a clean clone, 2026-12-23 (commit 5ad2de4), pga_core from the sign-off's finger-split extraction | stopped after about 78 min; step_up at slow_cold passed the 30-minute limit of a run |
+| .ci/run on a clean clone, 2026-12-23 (commit 0a80db6), pga_core from layout/extract.tcl, whole sign-off FAIL on wake_common_mode | 57.0 (350 CPU minutes, 1.5 of them system) |
+
+## With the extracted core
+
+Once every bench simulates pga_core from its layout, the whole `.ci/run`
+takes 57 minutes of wall time and 350 CPU minutes, against the 30-minute aim
+(/usr/bin/time around `.ci/run`, run alone on the 8-core machine). Of that,
+pga_core.toml takes under a minute. The note on the run time of the extracted
+core gives why the sign-off's own finger-split extraction was slower still,
+and how the merged extraction was made.
+
+The run is long for two reasons. The sixteen step runs start first, and the
+slow_cold ones take 12 to 15 minutes each; levels (one run of 14.5 us at
+typical) starts only when a core frees, and takes about 15 minutes on its own.
+The im3 runs, which were 1.8 CPU minutes each on the schematic, take several
+minutes each with the extracted core at 25 ps steps. The aim is missed and
+stands in the pending list (ci_wall_time).
+
