@@ -41,6 +41,7 @@ of its log, and is recorded in the table below.
 | .ci/run on a clean clone, 2026-12-23, whole sign-off OPEN | 22.8 |
 | .ci/run on a clean clone, 2026-12-23 (commit 5ad2de4), pga_core from the sign-off's finger-split extraction | stopped after about 78 min; step_up at slow_cold passed the 30-minute limit of a run |
 | .ci/run on a clean clone, 2026-12-23 (commit 0a80db6), pga_core from layout/extract.tcl, whole sign-off FAIL on wake_common_mode | 57.0 (350 CPU minutes, 1.5 of them system) |
+| .ci/run on a clean clone, 2026-12-23 (commit 1b7c6ad), the same circuit with wake_common_mode pending, whole sign-off OPEN | 57.1 (336 CPU minutes) |
 
 ## With the extracted core
 
@@ -52,8 +53,10 @@ core gives why the sign-off's own finger-split extraction was slower still,
 and how the merged extraction was made.
 
 The run is long for two reasons. The sixteen step runs start first, and the
-slow_cold ones take 12 to 15 minutes each; levels (one run of 14.5 us at
-typical) starts only when a core frees, and takes about 15 minutes on its own.
+slow_cold ones take the longest of them; levels (one run of 14.5 us at
+typical) starts only after them, and in the second run above it took about
+39 minutes on its own (ps showed it at 31 minutes with no other run left),
+so it sets the end of the sign-off.
 The im3 runs, which were 1.8 CPU minutes each on the schematic, take several
 minutes each with the extracted core at 25 ps steps. The aim is missed and
 stands in the pending list (ci_wall_time).
