@@ -2,12 +2,12 @@
 # capacitance only), with two differences. Parallel fingers of one device are
 # merged into one instance with M, which the kit's MOS subcircuits pass to the
 # model as its multiplier (current, charge, and a mismatch sigma for the whole
-# area). Coupling below 0.5 fF is left out, about 4 % of the capacitance on
-# nets that reach a device. Split into its 452 fingers with every coupling
-# capacitor, the core made a whole-circuit transient 2.5 to 4 times slower
-# than with the schematic; merged, it has 151 devices. The Makefile then puts
-# back the schematic's port order, leaves out the capacitors to floating metal
-# and sets pre_layout=0 on the MOS.
+# area). Coupling below 0.5 fF is left out, about 4 % of the extracted
+# capacitance. Split into its 452 fingers with every coupling capacitor, the
+# core made a whole-circuit transient 2.5 times slower than with the
+# schematic at typical, and more at slow_cold; merged, it has 151 devices.
+# The Makefile then puts back the schematic's port order, leaves out the
+# capacitors to floating metal and sets pre_layout=0 on the MOS.
 # Run from the project's root: magic -dnull -noconsole -rcfile MAGICRC layout/extract.tcl
 crashbackups stop
 drc off

@@ -49,7 +49,7 @@ The kit's MOS subcircuits hand M to the model as its multiplier, and take
 the mismatch sigma from the whole area (delvto over sqrt(m l w)), so a merged
 device draws the mismatch of the drawn device. The Makefile then puts the
 schematic's port order back, leaves out the capacitors to metal pieces that
-reach no device (66 floating pieces, whose capacitors made the operating
+reach no device (102 capacitors, whose floating metal made the operating
 point singular), and sets pre_layout=0 on every MOS. The configuration points
 the sign-off at this netlist (`extracted` on the pga_core cell), and the
 sign-off checks that it matches the schematic and holds at least half of
@@ -78,8 +78,9 @@ slow_hot`):
 | sign-off's extraction | -0.040 | 2.940 | 17.543 | 20.518 | 162.3 |
 | layout/extract.tcl | -0.112 | 2.868 | 17.581 | 20.556 | 164.7 |
 
-The differences (0.07 dB, 1.5 %) come from the coupling under 0.5 fF that is
-left out.
+The differences (0.07 dB, 1.5 %) are what the capacitance left out (coupling
+under 0.5 fF and the capacitors to floating metal) leaves; they were not
+split between the two.
 
 ## Whole sign-off
 
