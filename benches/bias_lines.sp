@@ -5,7 +5,8 @@ Ien 0 iref_pin 20u
 Rref iref_pin iref 1k
 Ven en 0 pwl(0 0 200n 0 201n {vdd})
 Venb enb 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-Xbias vdd 0 iref en enb o0 o1 o2 o3 o4 o5 o6 bias
+* clearb high: the core line's start-up boost is off, as after the wake count
+Xbias vdd 0 iref en enb vdd o0 o1 o2 o3 o4 o5 o6 bias
 V0 o0 0 0.8
 V1 o1 0 1.2
 V2 o2 0 2.2

@@ -29,7 +29,8 @@ Rsp srcp inp 500
 Rsn srcn inn 500
 
 * BIAS AND GAIN STAGE
-Xbias vsys 0 iref en enb ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 bias
+* clearb high: the core line's start-up boost is off, as after the wake count
+Xbias vsys 0 iref en enb vsys ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 bias
 Xin vsys 0 inp inn gp gn ib_input en input_bias
 Xcore vsys 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en pga_core
 Cop outp 0 150f

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref en enb o0 o1 o2 o3 o4 o5 o6
+.subckt bias vdd vss iref en enb clearb o0 o1 o2 o3 o4 o5 o6
 
 * REFERENCE
 * unit NMOS 4u/2u per 10 uA, overdrive near 0.25 V
@@ -33,7 +33,18 @@ XMO5C o5 vbpc c5 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5
 XMO6 c6 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 XMO6C o6 vbpc c6 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 
-* START-UP
+* START-UP OF THE CORE'S LINE
+* o1 feeds pga_core's ibias pin, whose 2 pF of k hand-over capacitors and the
+* sink gates take 10 uA about 700 ns to charge at ss, -40 C, so the output
+* common mode was still moving when READY rose. While hold_clear is high (the
+* first eight clocks after the bias is enabled) a half unit adds 5 uA, which
+* brings the line near its final voltage as the clear ends; a full unit would
+* overshoot at the fast corners and relax back with the line's 140 ns.
+XKS1 ks1 clearb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while clear is high
+XKB1 kc1 vbp ks1 vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half unit, 5 uA
+XKB1C o1 vbpc kc1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode as the outputs'
+
+* START-UP OF THE REFERENCE
 * The cascode gate vbnc is made from the PMOS line, which only conducts once
 * the NMOS cascode does, so the loop also rests at zero current after
 * power-down. A weak source kicks vbnc while enabled.
