@@ -2,27 +2,32 @@ whole macro, settled output from 400 down to 35.7 mVpp every 1.5 dB
 .include mintide_harness.spice
 .param t_release=20n
 Vpd2 pd_again 0 0
-* each level is held 0.9 us and judged over its last 0.3 us
+* The first level is held 1.9 us, through the wake-up; every other level is
+* held 0.7 us and judged over its last 0.3 us, from 0.4 us after the change.
+* At typical each level's one code change came within 215 ns of the change
+* and the amplitude was within 2% of its settled value by 225 ns (this deck
+* with its waveforms written). Holds of 0.9 us gave the same settled codes
+* and vpp_min and vpp_max within 0.15 mV.
 Vamp amp 0 pwl(
-+ 0 400.00m 1.899u 400.00m 1.900u 336.56m 2.799u 336.56m
-+ 2.800u 283.18m 3.699u 283.18m 3.700u 238.26m 4.599u 238.26m
-+ 4.600u 200.47m 5.499u 200.47m 5.500u 168.68m 6.399u 168.68m
-+ 6.400u 141.93m 7.299u 141.93m 7.300u 119.42m 8.199u 119.42m
-+ 8.200u 100.48m 9.099u 100.48m 9.100u 84.54m 9.999u 84.54m
-+ 10.000u 71.13m 10.899u 71.13m 10.900u 59.85m 11.799u 59.85m
-+ 11.800u 50.36m 12.699u 50.36m 12.700u 42.37m 13.599u 42.37m
-+ 13.600u 35.65m 14.499u 35.65m)
++ 0 400.00m 1.899u 400.00m 1.900u 336.56m 2.599u 336.56m
++ 2.600u 283.18m 3.299u 283.18m 3.300u 238.26m 3.999u 238.26m
++ 4.000u 200.47m 4.699u 200.47m 4.700u 168.68m 5.399u 168.68m
++ 5.400u 141.93m 6.099u 141.93m 6.100u 119.42m 6.799u 119.42m
++ 6.800u 100.48m 7.499u 100.48m 7.500u 84.54m 8.199u 84.54m
++ 8.200u 71.13m 8.899u 71.13m 8.900u 59.85m 9.599u 59.85m
++ 9.600u 50.36m 10.299u 50.36m 10.300u 42.37m 10.999u 42.37m
++ 11.000u 35.65m 11.699u 35.65m)
 
 .control
 save vddd outp outn gain3 gain2 gain1 gain0
-tran 0.1n 14.500u 0 0.2n
+tran 0.1n 11.700u 0 0.2n
 let out = v(outp) - v(outn)
 let logic_half = mean(v(vddd))/2
 let period = 1/71e6
 let vpp_min = 10
 let vpp_max = 0
 let changes = 0
-foreach t_end 1.899u 2.799u 3.699u 4.599u 5.499u 6.399u 7.299u 8.199u 9.099u 9.999u 10.899u 11.799u 12.699u 13.599u 14.499u
+foreach t_end 1.899u 2.599u 3.299u 3.999u 4.699u 5.399u 6.099u 6.799u 7.499u 8.199u 8.899u 9.599u 10.299u 10.999u 11.699u
   let t_start = $t_end - 0.3u
 
 * OUTPUT AMPLITUDE, CYCLE BY CYCLE

@@ -207,6 +207,10 @@ done and the run that covers it.
      - With the extracted core the output common mode at READY is 65.9 mV
        from 0.75 VDD at slow_cold (9.8 mV with the schematic).
      - major
-     - Not fixed yet (note on the wake-up common mode).
-     - wake bench; pending row wake_common_mode
+     - The core's ibias line charged from 10 uA alone into about 3 pF, so
+       the mirror's current reached the outputs late and the CMFB was still
+       recovering at READY. The bias block adds a half unit to that line while
+       hold_clear is high: 6.4 mV at slow_cold, 12.5 mV at slow_hot, the
+       worst (note on the wake-up common mode).
+     - wake bench at the four corners, extracted core
 

@@ -47,14 +47,17 @@ pga_core simulated from its extracted layout:
 
 | corner | samples | direct | by gmin stepping | by source stepping | transient fallback | IDD in power-down |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 10 | 3 | 7 | 0 | 0 | 0.85 to 0.94 pA |
-| slow_cold_high_bcs | 10 | 2 | 8 | 0 | 0 | 0.84 to 0.93 pA |
+| slow_cold_high | 10 | 1 | 9 | 0 | 0 | 0.71 to 0.75 pA |
+| slow_cold_high_bcs | 10 | 2 | 8 | 0 | 0 | 0.70 to 0.75 pA |
 
-Each of the six nodes sits at 3.6 V, the supply, in all twenty samples. The
-first iteration of each run reports a singular matrix at the midpoint of the
-split PMOS source resistor of the gain stage (between vdd and pcn), and
-dynamic gmin stepping then converges. That midpoint is joined to both rails
-through the resistor halves and the PMOS sources, and settles at VDD.
+These figures are from `make crossings` on 2026-12-23 after the start-up
+source on the core's bias line was added (note on the wake-up common mode).
+Before it the same runs gave 3 and 2 direct, 7 and 8 by gmin stepping, and
+0.84 to 0.94 pA. Each of the six nodes sits at 3.6 V, the supply, in all
+twenty samples. In three runs the first iteration reports a singular matrix
+at the midpoint of a split rppd of the gain stage (xrip, xrb0), and dynamic
+gmin stepping then converges. The voltage of those midpoints was not
+printed.
 
 The whole sign-off that `.ci/run` made on a clean clone on 2026-12-23 at
 commit 0a80db6, with pga_core from layout/extract.tcl, printed no

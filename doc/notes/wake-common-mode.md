@@ -1,6 +1,6 @@
 # Output common mode at READY with the extracted core
 
-## Failure
+## Failure (fixed)
 
 With pga_core simulated from its extracted layout (layout/extract.tcl), the
 wake bench misses the wake_common_mode row at slow_cold: the output common
@@ -22,22 +22,43 @@ signoff/mintide.toml`). The schematic row is from `signoff sim
 signoff/mintide.toml wake --corner slow_cold --schematic` on the same
 netlists.
 
-## What is known
+## Cause
 
-READY rises 826 ns after PD falls at every corner, set by the sequencer's
-count. The schematic settles within 10 mV there at slow_cold, the extracted
-core does not, and the first wake-up, from a cold start of every bias line,
-is worse than the second. So the extracted capacitance slows the start-up of
-the gain stage's common mode at -40 C, where the CMFB loop and the bias lines
-are slowest. Which node holds it back (the CMFB tail and vcp lines with their
-wiring, the bypass capacitors on ibias, vbp and the cascode line, or the
-output nodes) has not been traced yet.
+The waveforms of one wake-up at slow_cold (the sign-off's own wake run
+folder, rerun in ngspice with more nodes saved and stopped at 1.1 us, once
+with the extracted core and once with the schematic in its place) show the
+same sequence on both netlists. The bias block is up about 200 ns after PD
+falls. pga_core's ibias pin then charges from 10 uA alone: the two 1 pF
+k hand-over capacitors and the gates of the sinks, the complement sources and
+the line mirrors make about 3 pF, so the pin reaches 1.0 V only at 500 ns and
+is still rising at READY (1.26 V at 850 ns). vbp, then the cascode line vcn,
+follow it, and the mirror's current arrives at the outputs at 700 to 800 ns,
+while the CMFB output vcp still sits at VDD from the time that the outputs
+were pulled up by RL alone. The outputs fall to 1.79 V at 800 ns, and the
+common-mode loop is still pulling them back as READY rises. The extracted
+core is a few tens of nanoseconds later in this sequence than the schematic
+(vbp 1.05 V against 0.98 V at 840 ns), which is enough to miss the row. The
+cause is the slow charge of the ibias line, not the layout.
 
-## Not done yet
+## Fix
 
-The fix is not made. Candidates, to be tried in this order: a waveform of
-cms, vcp, the bias lines and the outputs over the first microsecond at
-slow_cold on both netlists, to find the slow node; then either a faster
-start of that node (a start-up pull during the wake count) or a longer count
-before READY, which the wake_ready row allows (827 ns against 1000 ns). The
-row stays in the pending list with its figure.
+The bias block gives the core's line a half unit more, 5 uA, while
+hold_clear is high, which is the first eight clocks after bias_en (250 ns).
+The extra source is a cascoded half unit behind a PMOS switch whose gate is
+the macro's clearb, so it is off once the clear ends and carries no current
+in power-down (vbp is at VDD there). A full unit was not taken: it would
+drive the line past its final voltage at the fast corners, and the diode
+with its 29.7 kOhm degeneration takes about 140 ns to let it back. The
+sequencer's count is unchanged, so READY still rises 827 ns after PD falls.
+
+| corner | first wake-up (mV) | second wake-up (mV) | view |
+|---|---|---|---|
+| typical | 2.40 | 2.09 | extracted core |
+| slow_cold | 6.42 | 5.33 | extracted core |
+| slow_hot | 12.52 | 11.05 | extracted core |
+| fast_hot | 0.02 | 0.12 | extracted core |
+
+From `signoff sim signoff/mintide.toml wake -j 4` with the fix. At
+slow_hot the common mode is still 13 mV low 840 ns after PD falls and tends
+to 5 mV low by 1.2 us (the same run, rerun in ngspice with the waveforms
+written), so the hot corner is now the closest to the row, at 63% of it.
