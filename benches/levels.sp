@@ -6,8 +6,9 @@ Vpd2 pd_again 0 0
 * held 0.7 us and judged over its last 0.3 us, from 0.4 us after the change.
 * At typical each level's one code change came within 215 ns of the change
 * and the amplitude was within 2% of its settled value by 225 ns (this deck
-* with its waveforms written). Holds of 0.9 us gave the same settled codes
-* and vpp_min and vpp_max within 0.15 mV.
+* with its waveforms written). Holds of 0.9 us, in the whole sign-off before
+* the bias block's start-up source, gave the same settled codes and vpp_min
+* and vpp_max within 0.15 mV.
 Vamp amp 0 pwl(
 + 0 400.00m 1.899u 400.00m 1.900u 336.56m 2.599u 336.56m
 + 2.600u 283.18m 3.299u 283.18m 3.300u 238.26m 3.999u 238.26m
