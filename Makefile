@@ -101,7 +101,7 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 mismatch: rtl layout
-	$(SIGNOFF) sim signoff/mintide.toml levels_ends -j $(JOBS) --corner typical,slow_cold,fast_hot --samples 10 --out $(BUILD)/mismatch/levels_ends | tee $(BUILD)/mismatch_levels_ends.log
+	$(SIGNOFF) sim signoff/mintide.toml levels_ends -j $(JOBS) --corner typical,slow_cold,slow_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/levels_ends | tee $(BUILD)/mismatch_levels_ends.log
 	$(SIGNOFF) sim benches/blocks.toml comparator_offset -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 2 --seed 1 --out $(BUILD)/mismatch/comparator | tee $(BUILD)/mismatch_comparator.log
 	$(SIGNOFF) sim benches/blocks.toml detector_mismatch -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/detector | tee $(BUILD)/mismatch_detector.log
 

@@ -118,7 +118,7 @@ make layout  # build/gds/pga_core.gds from the Magic script, and build/pex/pga_c
 crossings of the supply, temperature and passive ranges (benches/crossings.toml),
 and the power-down operating point at ss, -40 C, 3.6 V with ten mismatch
 samples. `make mismatch` runs levels_ends with ten mismatch samples at
-typical, slow_cold and fast_hot, and the comparator and detector mismatch
+typical, slow_cold and slow_hot, and the comparator and detector mismatch
 benches at every corner. Neither runs in CI. Their results are in
 doc/notes/corner-crossings.md and doc/notes/mismatch.md.
 
