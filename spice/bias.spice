@@ -43,6 +43,11 @@ XMO6C o6 vbpc c6 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5
 XKS1 ks1 clearb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while clear is high
 XKB1 kc1 vbp ks1 vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half unit, 5 uA
 XKB1C o1 vbpc kc1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode as the outputs'
+* Both inner nodes go to VDD in power-down, where the half unit and its
+* cascode are off: left to leakage, kc1 made one mismatch draw of the whole
+* macro at typical find no operating point.
+XKZ1 kc1 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
+XKZ2 ks1 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leakage only
 
 * START-UP OF THE REFERENCE
 * The cascode gate vbnc is made from the PMOS line, which only conducts once

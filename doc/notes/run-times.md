@@ -61,3 +61,32 @@ The im3 runs, which were 1.8 CPU minutes each on the schematic, take several
 minutes each with the extracted core at 25 ps steps. The aim is missed and
 stands in the pending list (ci_wall_time).
 
+
+## Attempts to shorten the whole sign-off
+
+The sign-off starts its runs in the order of the specification's rows
+(step_up, step_down, levels, levels_ends, gain, noise, im3, wake, power,
+loops; read off the start times of the run folders of the clean-clone run
+at commit 0a80db6). levels started 17 minutes in and ran 35 minutes, and
+every other run had ended by 41 minutes. With about 330 CPU minutes in all,
+eight cores cannot finish in less than about 41 minutes however the runs
+are ordered.
+
+1. A larger largest time step. levels_ends at typical with its largest step
+   at 0.4 ns instead of 0.2 ns took 743 s of CPU against 750 s, with
+   vpp_min and vpp_max within 0.1 mV (the sign-off's own run folder, rerun
+   by hand with the step changed). At reltol 1e-4 the step is set by the
+   truncation error of the 71 MHz signal and the clock edges, not by the
+   largest step, so nothing was gained and the decks keep 0.2 ns. Loosening
+   reltol was not tried: the kit's MOS models stop with 'timestep too small'
+   without it.
+2. Shorter levels. Each level after the first is held 0.7 us instead of
+   0.9 us, judged from 0.4 us after the change (benches/levels.sp gives the
+   settling that was measured). The run is 11.7 us instead of 14.5 us of
+   simulated time. This leaves levels the last run to end.
+3. The merged-finger extraction (note on the run time of the extracted
+   core), which took the first CI with the extracted core from over 78
+   minutes to 57.
+
+The 30-minute aim is not met and stands in the pending list with the wall
+time of the last complete run.
