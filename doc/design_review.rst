@@ -211,6 +211,8 @@ done and the run that covers it.
        the mirror's current reached the outputs late and the CMFB was still
        recovering at READY. The bias block adds a half unit to that line while
        hold_clear is high: 6.4 mV at slow_cold, 12.5 mV at slow_hot, the
-       worst (note on the wake-up common mode).
+       worst (note on the wake-up common mode). Its inner nodes are taken to
+       VDD in power-down, after one mismatch draw found no operating point
+       with them left to leakage.
      - wake bench at the four corners, extracted core
 

@@ -14,7 +14,9 @@ also allow these crossings, which benches/crossings.toml names:
 | slow_cold_high_bcs | ss | 3.6 | -40 | bcs (power-down operating point only) |
 
 Every figure below is from one run of `make crossings` on 2026-12-23, on
-commit c5cb217 (the bias block's start-up source included), with pga_core
+commit c5cb217 (the bias block's start-up source included, before its two
+power-down pull-ups were added; every run here found its operating point,
+and the runs were not repeated after the change), with pga_core
 simulated from its extracted layout (layout/extract.tcl) and every other
 block from its schematic. The command behind the tables is
 

@@ -51,7 +51,11 @@ pga_core simulated from its extracted layout:
 | slow_cold_high_bcs | 10 | 2 | 8 | 0 | 0 | 0.70 to 0.75 pA |
 
 These figures are from `make crossings` on 2026-12-23 after the start-up
-source on the core's bias line was added (note on the wake-up common mode).
+source on the core's bias line was added (note on the wake-up common mode),
+and before its inner nodes were given pull-ups to VDD. Those twenty draws
+converged, but one draw of levels_ends at typical did not until the
+pull-ups were added (same note); the twenty draws here were not rerun after
+it.
 Before it the same runs gave 3 and 2 direct, 7 and 8 by gmin stepping, and
 0.84 to 0.94 pA. Each of the six nodes sits at 3.6 V, the supply, in all
 twenty samples. In three runs the first iteration reports a singular matrix

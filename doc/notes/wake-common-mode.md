@@ -62,3 +62,18 @@ From `signoff sim signoff/mintide.toml wake -j 4` with the fix. At
 slow_hot the common mode is still 13 mV low 840 ns after PD falls and tends
 to 5 mV low by 1.2 us (the same run, rerun in ngspice with the waveforms
 written), so the hot corner is now the closest to the row, at 63% of it.
+
+## A floating node in the fix
+
+The first form of the half unit had its switch at the source and no path
+of its own for the node between the half unit and its cascode (kc1). In
+power-down both are off, so kc1 was set by leakage alone. The whole-circuit
+runs of the wake bench and of `make crossings` found their operating point,
+but in `make mismatch` the third mismatch sample of levels_ends at typical
+(seed 1) found none ('Transient op failed, timestep too small'). The same
+run folder with only `op` in place of the transient failed in the same way,
+and converged by gmin stepping in 4.5 s once kc1 had a minimum PMOS to VDD
+on en. kc1 and the switch's node ks1 now have one each (XKZ1, XKZ2), as the
+other power-down nodes do (note on the power-down operating point). The
+wake figures above are from before that change; the devices are off while
+en is high.
