@@ -31,7 +31,7 @@ AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 Every figure below comes from the whole sign-off (`signoff run
 signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
-2026-12-23 at commit 0a80db6. In that run pga_core is simulated from its
+2026-12-23 at commit 79b942b. In that run pga_core is simulated from its
 extracted layout (layout/extract.tcl) and every other block from its
 schematic, so the view column says "extracted core" for each row. The worst
 column is the worst over the corners that the row names (typical, slow_cold,
@@ -40,10 +40,10 @@ range is over the same runs.
 
 | row | limit | worst | where | range | view |
 |---|---|---|---|---|---|
-| step_up_low (Vpp) | at least 0.28 | 0.395 | fast_hot | 0.395 to 0.426 | extracted core |
-| step_up_high (Vpp) | at most 0.56 | 0.427 | slow_cold | 0.397 to 0.427 | extracted core |
-| step_down_low (Vpp) | at least 0.28 | 0.380 | slow_hot | 0.380 to 0.430 | extracted core |
-| step_down_high (Vpp) | at most 0.56 | 0.430 | slow_cold | 0.381 to 0.430 | extracted core |
+| step_up_low (Vpp) | at least 0.28 | 0.384 | fast_hot | 0.384 to 0.410 | extracted core |
+| step_up_high (Vpp) | at most 0.56 | 0.411 | slow_cold | 0.386 to 0.411 | extracted core |
+| step_down_low (Vpp) | at least 0.28 | 0.375 | fast_hot | 0.375 to 0.421 | extracted core |
+| step_down_high (Vpp) | at most 0.56 | 0.421 | slow_cold | 0.375 to 0.421 | extracted core |
 | levels_low (Vpp, typical only) | at least 0.28 | 0.340 | typical | | extracted core |
 | levels_high (Vpp, typical only) | at most 0.56 | 0.414 | typical | | extracted core |
 | levels_ends_low (Vpp) | at least 0.28 | 0.385 | slow_hot | 0.385 to 0.408 | extracted core |
@@ -57,7 +57,7 @@ range is over the same runs.
 | im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -56.1, missed | fast_hot | -69.3 to -56.1 | extracted core |
 | im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -62.9 | slow_hot | -73.9 to -62.9 | extracted core |
 | wake_ready (ns) | at most 1000 | 827.3 | slow_hot | 827.1 to 827.3 | extracted core |
-| wake_common_mode (mV) | at most 20 | 65.9, missed | slow_cold | 1.5 to 65.9 | extracted core |
+| wake_common_mode (mV) | at most 20 | 12.5 | slow_hot | 0.1 to 12.5 | extracted core |
 | wake_reset_code (1 = yes) | at least 1 | 1 | every corner | | extracted core |
 | active_power (mW, 3.3 V, 27 C) | at most 9 | 6.74 | typical | | extracted core |
 | power_down_current (uA, 125 C, stretch) | at most 1 | 0.063 | fast_hot | 0.013 to 0.063 | extracted core |
@@ -74,16 +74,16 @@ gain bench (extracted core):
 | slow_hot | -0.11, 2.87, 5.62, 8.60, 11.69, 14.66, 17.58, 20.56 |
 | fast_hot | -0.14, 2.87, 5.81, 8.82, 11.87, 14.88, 17.64, 20.65 |
 
-That run ended SIGNOFF FAIL on one row, wake_common_mode at slow_cold
-(65.9 mV against 20 mV; 9.8 mV with the schematic of the core), which now
-stands in the pending list with the note on the wake-up common mode. The
-other rows not met are those of parts not built yet: model_agreement,
-logic_bench, logic_reset and the three flow rows. signoff/pending lists them
-with every other open item: the threshold budget and the detector's scale,
-the crossings and mismatch runs that have not been repeated on the present
-netlist, the common-mode step at a change of the d bits, and CI's 57-minute
-wall time against its 30-minute aim. The design notes in doc/notes/ give the
-figures behind each and each design failure met so far.
+That run ended SIGNOFF OPEN: every transistor row is met, and the rows not
+met are those of parts not built yet (model_agreement, logic_bench,
+logic_reset and the three flow rows). signoff/pending lists them with every
+other open item: the threshold budget and the detector's scale, the
+mismatch runs not finished on the present circuit, codes 6 and 7 at
+ss, -40 C, 3.6 V, the common-mode step at a change of the d bits, and CI's
+wall time against its 30-minute aim. The crossings of the supply,
+temperature and passive ranges are in the note on the corner crossings. The
+design notes in doc/notes/ give the figures behind each item and each design
+failure met so far.
 
 ## Tools
 

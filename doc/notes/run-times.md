@@ -42,11 +42,13 @@ of its log, and is recorded in the table below.
 | .ci/run on a clean clone, 2026-12-23 (commit 5ad2de4), pga_core from the sign-off's finger-split extraction | stopped after about 78 min; step_up at slow_cold passed the 30-minute limit of a run |
 | .ci/run on a clean clone, 2026-12-23 (commit 0a80db6), pga_core from layout/extract.tcl, whole sign-off FAIL on wake_common_mode | 57.0 (350 CPU minutes, 1.5 of them system) |
 | .ci/run on a clean clone, 2026-12-23 (commit 1b7c6ad), the same circuit with wake_common_mode pending, whole sign-off OPEN | 57.1 (336 CPU minutes) |
+| .ci/run on a clean clone, 2026-12-23 (commit 79b942b), bias start-up source, levels at 0.7 us a level, whole sign-off OPEN; `make mismatch` runs shared the machine for its last 17 minutes | 61.6 (390 CPU minutes, 1.8 of them system) |
 
 ## With the extracted core
 
 Once every bench simulates pga_core from its layout, the whole `.ci/run`
-takes 57 minutes of wall time and 350 CPU minutes, against the 30-minute aim
+took 57 to 62 minutes of wall time and 336 to 390 CPU minutes in three runs,
+against the 30-minute aim
 (/usr/bin/time around `.ci/run`, run alone on the 8-core machine). Of that,
 pga_core.toml takes under a minute. The note on the run time of the extracted
 core gives why the sign-off's own finger-split extraction was slower still,
@@ -83,7 +85,12 @@ are ordered.
 2. Shorter levels. Each level after the first is held 0.7 us instead of
    0.9 us, judged from 0.4 us after the change (benches/levels.sp gives the
    settling that was measured). The run is 11.7 us instead of 14.5 us of
-   simulated time. This leaves levels the last run to end.
+   simulated time. This leaves levels the last run to end. In the run at
+   commit 79b942b it still took 36.5 minutes (2188 s, against 2077 s for
+   14.5 us before). Every run of that sign-off was slower than in the run
+   at 0a80db6 (levels_ends at slow_cold 1245 s against 906 s, 390 CPU
+   minutes against 350), and the machine was shared with other runs for
+   its last 17 minutes, so the gain of the shorter deck was not seen.
 3. The merged-finger extraction (note on the run time of the extracted
    core), which took the first CI with the extracted core from over 78
    minutes to 57.

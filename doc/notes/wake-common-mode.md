@@ -58,7 +58,10 @@ sequencer's count is unchanged, so READY still rises 827 ns after PD falls.
 | slow_hot | 12.52 | 11.05 | extracted core |
 | fast_hot | 0.02 | 0.12 | extracted core |
 
-From `signoff sim signoff/mintide.toml wake -j 4` with the fix. At
+From `signoff sim signoff/mintide.toml wake -j 4` with the fix. The whole
+sign-off that `.ci/run` made on a clean clone at commit 79b942b, with the
+power-down pull-ups below, gave the same figures to 0.04 mV (12.52 mV at
+slow_hot, 6.38 mV at slow_cold, first wake-up). At
 slow_hot the common mode is still 13 mV low 840 ns after PD falls and tends
 to 5 mV low by 1.2 us (the same run, rerun in ngspice with the waveforms
 written), so the hot corner is now the closest to the row, at 63% of it.
@@ -75,5 +78,5 @@ run folder with only `op` in place of the transient failed in the same way,
 and converged by gmin stepping in 4.5 s once kc1 had a minimum PMOS to VDD
 on en. kc1 and the switch's node ks1 now have one each (XKZ1, XKZ2), as the
 other power-down nodes do (note on the power-down operating point). The
-wake figures above are from before that change; the devices are off while
-en is high.
+devices are off while en is high, and the whole sign-off after the change
+gave the wake figures above again.
