@@ -47,22 +47,20 @@ pga_core simulated from its extracted layout:
 
 | corner | samples | direct | by gmin stepping | by source stepping | transient fallback | IDD in power-down |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 10 | 1 | 9 | 0 | 0 | 0.71 to 0.75 pA |
-| slow_cold_high_bcs | 10 | 2 | 8 | 0 | 0 | 0.70 to 0.75 pA |
+| slow_cold_high | 10 | 2 | 8 | 0 | 0 | 0.71 to 0.74 pA |
+| slow_cold_high_bcs | 10 | 2 | 8 | 0 | 0 | 0.70 to 0.74 pA |
 
-These figures are from `make crossings` on 2026-12-23 after the start-up
-source on the core's bias line was added (note on the wake-up common mode),
-and before its inner nodes were given pull-ups to VDD. Those twenty draws
-converged, but one draw of levels_ends at typical did not until the
-pull-ups were added (same note); the twenty draws here were not rerun after
-it.
-Before it the same runs gave 3 and 2 direct, 7 and 8 by gmin stepping, and
-0.84 to 0.94 pA. Each of the six nodes sits at 3.6 V, the supply, in all
-twenty samples. In three runs the first iteration reports a singular matrix
-at the midpoint of a split rppd of the gain stage (xrip, xrb0), and dynamic
-gmin stepping then converges. The voltage of those midpoints was not
-printed.
+These figures are from
+`signoff sim benches/crossings.toml powerdown_op --corner slow_cold_high,slow_cold_high_bcs --samples 10`
+(the first step of `make crossings`) on 2026-12-23 at commit 73a02d3, with
+the bias block's start-up source and the pull-ups on its inner nodes (note
+on the wake-up common mode). Each of the six nodes sits at 3.6 V, the
+supply, in all twenty samples. The same runs before the pull-ups were added
+also converged in all twenty draws, but one draw of levels_ends at typical
+did not (same note). In one of the sixteen runs that needed gmin stepping
+ngspice first reported a singular matrix at the midpoint of a split rppd of
+the gain stage (xrip); the other fifteen gave no such warning.
 
 The whole sign-off that `.ci/run` made on a clean clone on 2026-12-23 at
-commit 0a80db6, with pga_core from layout/extract.tcl, printed no
+commits 0a80db6 and 79b942b, with pga_core from layout/extract.tcl, printed no
 transient-fallback note at any corner.
