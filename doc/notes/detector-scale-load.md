@@ -85,3 +85,25 @@ schematic) reads 872.2 mV at 400 mVpp, 74.40 mV at 36 mVpp and 310.9 mV at
 268 ns and the ripple 0.35 mVpp, under half the smallest hysteresis. The other
 corners of detector_transfer were not rerun, because one run takes about 25
 minutes with the macro's load on the shared machine.
+
+## With the extracted core
+
+The readings above were made with the schematic of pga_core before the
+gain stage was re-set over temperature. With the present netlist, in the
+detector harness with pga_core extracted
+(`signoff sim benches/blocks.toml detector_mismatch -j 2 --corner typical,slow_cold,slow_hot,fast_hot`,
+no mismatch, 2026-12-23, commit 79b942b):
+
+| corner | vhold at 400 mVpp (mV) | against 849 mV (dB) | vhold at 36 mVpp (mV) | against 76.4 mV (dB) |
+|---|---|---|---|---|
+| typical | 901.0 | +0.52 | 78.64 | +0.25 |
+| slow_cold | 928.3 | +0.78 | 82.54 | +0.67 |
+| slow_hot | 891.1 | +0.42 | 81.43 | +0.55 |
+| fast_hot | 846.6 | -0.02 | 72.94 | -0.40 |
+
+Every reading has moved up, by 0.25 to 0.58 dB against the table above
+(the least at 400 mVpp at slow_cold, the most at 36 mVpp at fast_hot). What in the extracted core or the re-set gain stage
+raised them was not traced. The spread over the corners is now +0.67 to
+-0.40 dB at 36 mVpp (1.07 dB, against 1.24 dB before), and the scale is no
+longer centred: the threshold budget misses its low side at slow_hot, and
+a shorter Rhold is the estimate there (note on the threshold budget).

@@ -1,7 +1,8 @@
 # Mismatch figures
 
-Every figure here is from the schematic with the kit's mismatch models and
-fixed seeds. A sample is one run. In the comparator bench each of the thirty
+The comparator and the first detector section are from the schematic with
+the kit's mismatch models and fixed seeds; the levels_ends section is from
+the present circuit with pga_core extracted. A sample is one run. In the comparator bench each of the thirty
 instances in a run draws its own mismatch, so one run gives thirty offsets.
 
 ## Comparator
@@ -58,3 +59,45 @@ on the shared machine and forty of them did not fit. Two samples at fast_hot
 68.22 mV (-1.02 and -0.98 dB against 76.4 mV) and 400 mVpp at 809.2 and
 811.3 mV, which is too few for a sigma. slow_cold and slow_hot were not
 sampled.
+
+## levels_ends on the present circuit
+
+`make mismatch` runs levels_ends with ten fixed-seed samples (seed 1) at
+typical, at slow_cold (where levels_ends_high is worst) and at slow_hot
+(where levels_ends_low is worst), with pga_core extracted. On 2026-12-23 at
+commit 79b942b the three corners were started as separate commands
+(`signoff sim signoff/mintide.toml levels_ends -j N --corner CORNER --samples 10 --seed 1`)
+and stopped at the end of the working time: typical ran all ten samples,
+slow_cold four and slow_hot three. The samples that did not run are not
+counted. Each level is judged as in the row (settled output, 400, 142 and
+36 mVpp).
+
+| corner | samples | vpp_min range, mean, sigma (Vpp) | vpp_max range, mean, sigma (Vpp) | without mismatch (min / max) |
+|---|---|---|---|---|
+| typical | 10 | 0.4017 to 0.4118, 0.4055, 0.0028 | 0.4147 to 0.4253, 0.4191, 0.0030 | 0.4044 / 0.4181 |
+| slow_cold | 4 | 0.4069 to 0.4138, 0.4099, 0.0031 | 0.4269 to 0.4336, 0.4301, 0.0031 | 0.4077 / 0.4276 |
+| slow_hot | 3 | 0.3856 to 0.3888, 0.3868, 0.0018 | 0.4005 to 0.4053, 0.4037, 0.0028 | 0.3854 / 0.4015 |
+
+Every sample settled on the same codes as the run without mismatch, with no
+code change in the judged windows, and every sample meets both rows (0.28
+and 0.56 Vpp) by over 0.10 Vpp. At typical the sigma of the settled output
+is 0.003 Vpp, about 0.06 dB.
+
+An earlier start of the same runs, before the bias block's start-up source
+had its power-down pull-ups, lost its third sample at typical: the
+operating point failed ('Transient op failed, timestep too small'). That
+was a floating node of the start-up source (note on the wake-up common
+mode). Adding the two pull-ups changes the order of the devices and so the
+draws, so the third sample above is not the same draw.
+
+## Not run on the present circuit
+
+- comparator_offset was not rerun: neither the comparator nor its bench has
+  changed since the figures above, and the comparator bench does not
+  include pga_core.
+- detector_mismatch with ten samples at every corner was not run on the
+  present circuit. Its runs take 20 to 25 minutes each with the extracted
+  core on the shared machine, and only the four runs without mismatch were
+  made (note on the detector scale with the macro's load). The detector
+  figures above are from the schematic core before the gain stage was
+  re-set.

@@ -71,3 +71,47 @@ through the detector's own FVF current.
   and the detector scale together by 1.4 (t0 at 126 mV, t6 at 1.0 V, a
   391-unit ladder) would cut the comparator items by 0.17 dB at no cost in
   speed. Neither was done.
+
+## Re-summed with the extracted core
+
+The gain stage was re-set over temperature and pga_core is now simulated
+from its extracted layout, so the detector and gain items were measured
+again; the others were not, because neither the comparator, the ladder nor
+their benches changed since.
+
+- Detector: `signoff sim benches/blocks.toml detector_mismatch -j 2 --corner typical,slow_cold,slow_hot,fast_hot`
+  (no mismatch), 2026-12-23 at commit 79b942b, detector harness with
+  pga_core extracted.
+- Gain, codes 0111 and 1111 (the gain bench's codes 6 and 7): the whole
+  sign-off at commit 79b942b (README results).
+- Comparator, ladder and detector mismatch: as in the table above; the
+  detector's 3 sigma (0.23 dB) is still the one from ten samples at
+  typical on the schematic core; new samples on the present circuit were
+  started and stopped before they ended (note on mismatch).
+
+| corner | detector at 36 / 400 mVpp against 76.4 / 849 mV (dB) | detector effect | gain, high / low | high side | low side |
+|---|---|---|---|---|---|
+| typical | +0.25 / +0.52 | -0.25 | +0.27 / +0.27 | 0.83 | 0.81 |
+| slow_cold | +0.67 / +0.78 | -0.67 | +0.44 / +0.44 | 0.51 | 1.04 |
+| slow_hot | +0.55 / +0.42 | -0.55 | -0.42 / -0.44 | -0.19 | **1.87** |
+| fast_hot | -0.40 / -0.02 | +0.40 | -0.35 / -0.36 | 0.95 | 0.77 |
+
+The high side now closes at every corner (0.95 dB at worst against 1.42
+dB). The low side misses at slow_hot by 0.27 dB (1.87 dB against 1.60 dB):
+there the detector reads 0.55 dB high at 36 mVpp, where it read 0.19 dB
+high before, and the gain is 0.44 dB low, so both select an output below
+its centre. Added linearly, each item at its own worst corner, the sums are
+1.74 dB (high) and 1.98 dB (low).
+
+The detector now reads high at three corners of four. Since vhold is Rhold
+times the rectified current, a shorter Rhold moves every reading down by
+the same ratio: 3.4 % less (about 0.30 dB) would give, by the table above,
+a low side of 1.57 dB at slow_hot and a high side of 1.25 dB at fast_hot,
+and close both at the four corners. It is an estimate from these runs, not
+a run; the change was not made, because every whole-circuit row would then
+need the whole sign-off again. The item stays in the pending list.
+
+The rows that the budget serves are met with margin at every corner and
+crossing: the least settled output is 0.385 Vpp at slow_hot in levels_ends
+and 0.382 Vpp at ff, 125 C, 3.0 V (note on the corner crossings), against
+0.28 Vpp.
