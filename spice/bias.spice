@@ -38,8 +38,9 @@ XMO6C o6 vbpc c6 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5
 * sink gates take 10 uA about 700 ns to charge at ss, -40 C, so the output
 * common mode was still moving when READY rose. While hold_clear is high (the
 * first eight clocks after the bias is enabled) a half unit adds 5 uA, which
-* brings the line near its final voltage as the clear ends; a full unit would
-* overshoot at the fast corners and relax back with the line's 140 ns.
+* brought the common mode at READY within 13 mV at every corner (wake bench).
+* A full unit was not tried: by estimate it would drive the line past its
+* final voltage at the fast corners, to relax back with the line's 140 ns.
 XKS1 ks1 clearb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while clear is high
 XKB1 kc1 vbp ks1 vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half unit, 5 uA
 XKB1C o1 vbpc kc1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode as the outputs'

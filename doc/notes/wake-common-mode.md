@@ -46,9 +46,10 @@ The bias block gives the core's line a half unit more, 5 uA, while
 hold_clear is high, which is the first eight clocks after bias_en (250 ns).
 The extra source is a cascoded half unit behind a PMOS switch whose gate is
 the macro's clearb, so it is off once the clear ends and carries no current
-in power-down (vbp is at VDD there). A full unit was not taken: it would
-drive the line past its final voltage at the fast corners, and the diode
-with its 29.7 kOhm degeneration takes about 140 ns to let it back. The
+in power-down (vbp is at VDD there). A full unit was not tried: by
+estimate it would drive the line past its final voltage at the fast
+corners, and the diode with its 29.7 kOhm degeneration would take about
+140 ns to let it back. The
 sequencer's count is unchanged, so READY still rises 827 ns after PD falls.
 
 | corner | first wake-up (mV) | second wake-up (mV) | view |
