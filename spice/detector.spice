@@ -138,14 +138,16 @@ XRGA xp xm vss rppd w=4u l=14.50u b=0
 XRGB xm xn vss rppd w=4u l=14.50u b=0
 
 * HOLD AND RIPPLE FILTER
-* Rhold puts 400 mVpp 0.36 dB above 849 mV at typical. The gain stage's input
-* capacitance grows on the high-gain codes and the rectifier loses a little at
-* small inputs, so 36 mVpp on code 1111 reads 0.47 dB low against the 400 mVpp
-* reading. The offset splits that error between the two ends of the range.
+* Rhold sets the scale. With pga_core extracted, 140.55u read +0.67 to -0.40 dB
+* at 36 mVpp and +0.78 to -0.02 dB at 400 mVpp over the four corners, against
+* 76.4 mV and 849 mV; 3.4 % shorter moves every reading 0.30 dB down, to centre
+* the spread and close both sides of the threshold budget. The gain stage's
+* input capacitance grows on the high-gain codes and the rectifier loses a
+* little at small inputs, so 36 mVpp on code 1111 reads low against 400 mVpp.
 * Most of the 80 ns is in the filter. Large filter resistors with a small Chold
 * give the least ripple for a given time constant, and the filter capacitors
 * count in the hold pole as well.
-XRH hold vss vss rppd w=1u l=140.55u b=0
+XRH hold vss vss rppd w=1u l=135.75u b=0
 XCH hold vss cap_cmim w=16.3u l=16.3u
 XMCL hold clear vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRF1 hold filt vss rppd w=1u l=116.1u b=0
