@@ -137,8 +137,12 @@ done and the run that covers it.
      - Degeneration switches eight times wider, the mirror's cascode bias
        taken from the common mode of X, 8 pF coupling, RL and R scaled by
        1.3, a 3.0 dB k step, and every code centred over the nine corners
-       (note on the gain over corners).
-     - gain bench at the four corners and the five crossings, extracted
+       (note on the gain over corners). Every code is within 0.5 dB at the
+       four corners and four of the five crossings; at ss, -40 C, 3.6 V codes
+       6 and 7 are +0.54 and +0.55 dB, which stays open (note on the corner
+       crossings).
+     - gain bench at the four corners and the five crossings, extracted;
+       pending row crossing_gain_codes
    * - F3
      - The detector's FVF loops and the rectifiers' error-amplifier loops had
        no measured margin, and the gain stage's FVF kill used a device
@@ -157,22 +161,28 @@ done and the run that covers it.
      - The block benches now load the detector exactly as the macro does
        (detector harness), which removed the 0.55 dB. The corner spread comes
        from the FVF's alpha, the input coupling and the rectifier at small
-       inputs, none of them a resistor ratio. It is measured and carried in
-       the threshold budget, and stays open (note on the detector scale with
-       the macro's load).
-     - detector_mismatch at the four corners and the crossings; pending row
-       detector_scale
+       inputs, none of them a resistor ratio. With the extracted core every
+       reading rose by 0.25 to 0.58 dB (cause not traced), and Rhold was made
+       3.4 % shorter to centre them: +0.37 to -0.70 dB at 36 mVpp over the
+       four corners. The threshold budget carries the measured figure at each
+       corner (notes on the detector scale with the macro's load and on the
+       threshold budget).
+     - detector_mismatch at the four corners without mismatch and with ten
+       samples each, extracted core
    * - F5
      - The linear threshold budget at the 90 mV tap summed 1.62 dB against
        the 1.42 dB allowance.
      - major
      - Every item was measured at each corner (comparator offset from 60
        instances, hysteresis, ladder, detector scale and mismatch, gain), and
-       the items are added with their signs at each corner. The budget does
-       not close at every corner and stays open (note on the threshold
-       budget).
-     - threshold budget note; the model's 0.25 dB sweeps (pending); pending
-       row threshold_budget
+       the items are added with their signs at each corner and the random
+       items at 3 sigma. With Rhold 3.4 % shorter and the detector's mismatch
+       sampled at every corner, the sum is 1.17 dB at worst against 1.42 dB
+       (high side, fast_hot) and 1.47 dB against 1.60 dB (low side,
+       slow_hot). Added with each item at its own worst corner it is 2.07
+       and 1.71 dB (note on the threshold budget).
+     - threshold budget note; detector_mismatch with ten samples at every
+       corner; the model's 0.25 dB sweeps (pending)
    * - F6
      - Each change of k moved the output common mode by up to 153 mV for
        about 50 ns.

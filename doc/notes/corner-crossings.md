@@ -73,6 +73,42 @@ dB here). Over the four corners and the crossings code 7 spans 20.52 to
 within 0.5 dB of 21 dB at both ends. This stands in the pending list
 (crossing_gain_codes) with these figures.
 
+## Supply dependence of codes 6 and 7
+
+Code 7 rises by 0.11 to 0.13 dB from 3.0 V to 3.6 V at both temperatures.
+An operating point of the gain bench on code 1111 (schematic; the gain run
+folders copied and run by `ngspice -b` with `op` and device probes,
+2026-12-23) puts the cause in the common-mode sources XPCP and XPCN. The
+output common mode is 0.75 VDD, so their Vds is 0.49 V at ss, -40 C, 3.0 V
+and 0.68 V at 3.6 V, against a Vdsat of 0.22 V, and their gds falls from
+25.4 uS to 12.0 uS (19.7 uS at ff, 125 C, 3.0 V). Their 1 kOhm source
+resistors divide that by about three (an estimate; gm was not printed),
+about 4.5 uS of change beside RL's 308 uS, or 0.13 dB. The gds of M1, M2,
+the mirror cascodes and the sinks moves by 2 % or less between the two
+supplies.
+
+One change was tried on a scratch copy of commit 0be68b0 (not committed): XPCP and XPCN at
+160/1 um in place of 80/0.5 um, the same W/L. Gain bench, schematic,
+`signoff sim benches/crossings.toml gain --schematic --corner
+slow_cold,slow_cold_high,fast_hot,fast_hot_low`:
+
+| code 7 (dB) | ss, -40 C, 3.0 V | ss, -40 C, 3.6 V | ff, 125 C, 3.6 V | ff, 125 C, 3.0 V | least bandwidth (MHz) |
+|---|---|---|---|---|---|
+| CM sources 80/0.5 um | 21.469 | 21.593 | 20.855 | 20.727 | 203.2 |
+| CM sources 160/1 um | 21.489 | 21.555 | 20.834 | 20.753 | 191.5 |
+
+The supply step halves (0.066 and 0.081 dB) and the least bandwidth falls
+by 5 to 8 %. By these figures it would narrow code 7's span over the
+corners and crossings from 1.03 dB to about 0.97 dB, which leaves 0.015 dB
+either side once re-centred; that is an estimate, not a run on the
+extracted core. It was not made: it needs the CM sources redrawn, four
+times their gate capacitance on vcp, which sets the common-mode loop's
+dominant pole and the wake-up common mode, and the whole sign-off again,
+for a margin smaller than the spread between the schematic and the
+extracted core. A common-mode level further below VDD would give the
+sources more Vds, and moves every block that the output common mode
+reaches; it was not tried.
+
 ## Block benches
 
 | bench, figure | slow_cold_high | fast_hot_low | slow_cold_bcs | slow_hot_bcs | fast_hot_wcs |

@@ -107,3 +107,21 @@ raised them was not traced. The spread over the corners is now +0.67 to
 -0.40 dB at 36 mVpp (1.07 dB, against 1.24 dB before), and the scale is no
 longer centred: the threshold budget misses its low side at slow_hot, and
 a shorter Rhold is the estimate there (note on the threshold budget).
+
+## Rhold shortened
+
+Rhold (XRH) is 135.75 um instead of 140.55 um, 3.4 % shorter, so that the
+readings are centred over the four corners. The same command at commit
+0be68b0 (no mismatch, 2026-12-23, pga_core extracted):
+
+| corner | vhold at 400 mVpp (mV) | against 849 mV (dB) | vhold at 36 mVpp (mV) | against 76.4 mV (dB) |
+|---|---|---|---|---|
+| typical | 870.4 | +0.22 | 75.97 | -0.05 |
+| slow_cold | 896.8 | +0.48 | 79.75 | +0.37 |
+| slow_hot | 860.9 | +0.12 | 78.68 | +0.25 |
+| fast_hot | 817.8 | -0.33 | 70.46 | -0.70 |
+
+Every reading moved down by 0.30 dB, as estimated from Rhold's length. The
+spread at 36 mVpp is +0.37 to -0.70 dB, 1.07 dB, which is still more than
+the 0.3 dB proportionality item that the budget first had; the threshold
+budget carries the measured figure at each corner.

@@ -1,8 +1,9 @@
 # Mismatch figures
 
-The comparator and the first detector section are from the schematic with
-the kit's mismatch models and fixed seeds; the levels_ends section is from
-the present circuit with pga_core extracted. A sample is one run. In the comparator bench each of the thirty
+The comparator section and the earlier detector figures are from the
+schematic with the kit's mismatch models and fixed seeds; the first
+detector section and the levels_ends section are from the present circuit
+with pga_core extracted. A sample is one run. In the comparator bench each of the thirty
 instances in a run draws its own mismatch, so one run gives thirty offsets.
 
 ## Comparator
@@ -26,8 +27,32 @@ samples, because the offset bench gives six times the draws in fewer runs.
 The smallest hysteresis, 1.40 mV at slow_cold, sets the ripple limit at vhold
 to 0.70 mVpp.
 
-## Detector
+## Detector on the present circuit
 
+detector_mismatch bench on the macro's load (the detector harness, with
+pga_core extracted): 36 mVpp on code 1111, then 400 mVpp on code 0000, each
+level averaged over ten periods at its end. Ten fixed-seed samples at each
+of the four corners, the detector line of `make mismatch`
+(`signoff sim benches/blocks.toml detector_mismatch -j 8 --corner typical,slow_cold,slow_hot,fast_hot --samples 10 --seed 1`),
+2026-12-23 at commit 0be68b0 (Rhold 135.75 um). All forty samples ran and
+settled. The statistics were computed from the readings in the run logs, in
+dB against the nominal 76.4 mV and 849 mV.
+
+| corner | 36 mVpp: range (mV), mean, sigma, 3 sigma (dB) | 400 mVpp: range (mV), mean, sigma (dB) | 36 mVpp against the same run's 400 mVpp: mean, sigma (dB) |
+|---|---|---|---|
+| typical | 74.69 to 76.74, -0.079, 0.071, 0.21 | 857.4 to 872.9, +0.179, 0.048 | -0.260, 0.044 |
+| slow_cold | 78.17 to 80.88, +0.340, 0.086, 0.26 | 883.8 to 900.0, +0.444, 0.054 | -0.105, 0.053 |
+| slow_hot | 78.04 to 79.22, +0.254, 0.048, 0.14 | 851.3 to 862.9, +0.090, 0.037 | +0.163, 0.036 |
+| fast_hot | 69.76 to 70.78, -0.721, 0.051, 0.15 | 807.6 to 820.0, -0.364, 0.044 | -0.358, 0.035 |
+
+The 36 mVpp sigma, 0.05 to 0.09 dB, is the mismatch item of the threshold
+budget at each corner (note on the threshold budget). Ten samples give a
+sigma to about a quarter of its value, so the largest, 0.086 dB at
+slow_cold, may be that much off either way.
+
+## Detector on the schematic core
+
+Before the gain stage was re-set and drawn, with the schematic of pga_core:
 detector_mismatch bench on the macro's load (the detector harness): 36 mVpp
 on code 1111, then 400 mVpp on code 0000, each level averaged over ten periods
 at its end. The reading at 36 mVpp is given against its nominal 76.4 mV
@@ -95,9 +120,3 @@ draws, so the third sample above is not the same draw.
 - comparator_offset was not rerun: neither the comparator nor its bench has
   changed since the figures above, and the comparator bench does not
   include pga_core.
-- detector_mismatch with ten samples at every corner was not run on the
-  present circuit. Its runs take 20 to 25 minutes each with the extracted
-  core on the shared machine, and only the four runs without mismatch were
-  made (note on the detector scale with the macro's load). The detector
-  figures above are from the schematic core before the gain stage was
-  re-set.

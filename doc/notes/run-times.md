@@ -94,6 +94,14 @@ are ordered.
 3. The merged-finger extraction (note on the run time of the extracted
    core), which took the first CI with the extracted core from over 78
    minutes to 57.
+4. The KLU matrix solver. ngspice 45 uses Sparse 1.3 unless a deck asks
+   for KLU. levels_ends at typical with `.options klu` added to a scratch
+   copy of the whole-circuit harness had run 14.5 CPU minutes and was
+   stopped unfinished, where the same run with Sparse ended in 6.4 CPU
+   minutes (385 s); both were started together on 2026-12-23 on the
+   circuit of commit 0be68b0, among six runs on the machine. The decks
+   keep the default solver. Where the time goes (device evaluation or the
+   matrix) was not profiled.
 
 The 30-minute aim is not met and stands in the pending list with the wall
 time of the last complete run.

@@ -115,3 +115,41 @@ The rows that the budget serves are met with margin at every corner and
 crossing: the least settled output is 0.385 Vpp at slow_hot in levels_ends
 and 0.382 Vpp at ff, 125 C, 3.0 V (note on the corner crossings), against
 0.28 Vpp.
+
+## With Rhold shortened and the detector mismatch at every corner
+
+Rhold was then made 3.4 % shorter (135.75 um), and the detector items were
+measured again at each corner on the present circuit:
+
+- Detector: `signoff sim benches/blocks.toml detector_mismatch -j 4 --corner typical,slow_cold,slow_hot,fast_hot`
+  (no mismatch), 2026-12-23 at commit 0be68b0 (note on the detector scale
+  with the macro's load).
+- Detector mismatch: ten samples at each corner, the detector line of
+  `make mismatch`, same commit (note on mismatch); 3 sigma of the 36 mVpp
+  reading at that corner.
+- Gain, comparator and ladder: as in the section above; the gain stage,
+  comparator and ladder did not change.
+
+| corner | comparator, high / low | ladder | detector at 36 mVpp (dB) | detector effect | detector mismatch, 3 sigma | gain, high / low | high side | low side |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.55 / 0.56 | 0.03 | -0.05 | +0.05 | 0.21 | +0.27 / +0.27 | 1.11 | 0.48 |
+| slow_cold | 0.48 / 0.55 | 0.03 | +0.37 | -0.37 | 0.26 | +0.44 / +0.44 | 0.84 | 0.77 |
+| slow_hot | 0.52 / 0.61 | 0.03 | +0.25 | -0.25 | 0.14 | -0.42 / -0.44 | 0.02 | 1.47 |
+| fast_hot | 0.64 / 0.56 | 0.03 | -0.70 | +0.70 | 0.15 | -0.35 / -0.36 | 1.17 | 0.40 |
+
+With the items added with their signs at each corner, and the random items
+(comparator offset and detector mismatch, each at 3 sigma) added linearly,
+both sides close at the four corners: 1.17 dB at worst against 1.42 dB on
+the high side (fast_hot) and 1.47 dB against 1.60 dB on the low side
+(slow_hot). The estimate of the section above (1.25 and 1.57 dB) is met.
+
+Added linearly with each item at its own worst corner, which puts the
+detector at fast_hot and the gain at slow_cold together, the sums are 2.07
+dB (high) and 1.71 dB (low); no corner has that combination, because the
+detector reads low where the gain is low. The five crossings of the note on the corner crossings
+were not run again. Their detector readings were made with Rhold at 140.55
+um; moved down by the 0.30 dB that the shorter Rhold gave at every corner,
+and summed with the comparator and mismatch items of the corner of the same
+process and temperature and the crossing's own gain, they give at most 1.17
+dB high (ss, -40 C, 3.0 V, bcs) and 1.03 dB low (ff, 125 C, 3.6 V, wcs).
+That is an estimate from those runs, not a sum of runs on this circuit.
