@@ -161,8 +161,8 @@ done and the run that covers it.
      - The block benches now load the detector exactly as the macro does
        (detector harness), which removed the 0.55 dB. The corner spread comes
        from the FVF's alpha, the input coupling and the rectifier at small
-       inputs, none of them a resistor ratio. With the extracted core every
-       reading rose by 0.25 to 0.58 dB (cause not traced), and Rhold was made
+       inputs, none of them a resistor ratio. After F2 every reading rose by
+       0.25 to 0.58 dB, most of it from F2's larger input coupling, and Rhold was made
        3.4 % shorter to centre them: +0.37 to -0.70 dB at 36 mVpp over the
        four corners. The threshold budget carries the measured figure at each
        corner (notes on the detector scale with the macro's load and on the

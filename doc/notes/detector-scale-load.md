@@ -102,8 +102,8 @@ no mismatch, 2026-12-23, commit 79b942b):
 | fast_hot | 846.6 | -0.02 | 72.94 | -0.40 |
 
 Every reading has moved up, by 0.25 to 0.58 dB against the table above
-(the least at 400 mVpp at slow_cold, the most at 36 mVpp at fast_hot). What in the extracted core or the re-set gain stage
-raised them was not traced. The spread over the corners is now +0.67 to
+(the least at 400 mVpp at slow_cold, the most at 36 mVpp at fast_hot). Most of the rise is the re-set gain stage's larger
+input coupling (the last section). The spread over the corners is now +0.67 to
 -0.40 dB at 36 mVpp (1.07 dB, against 1.24 dB before), and the scale is no
 longer centred: the threshold budget misses its low side at slow_hot, and
 a shorter Rhold is the estimate there (note on the threshold budget).
@@ -125,3 +125,19 @@ Every reading moved down by 0.30 dB, as estimated from Rhold's length. The
 spread at 36 mVpp is +0.37 to -0.70 dB, 1.07 dB, which is still more than
 the 0.3 dB proportionality item that the budget first had; the threshold
 budget carries the measured figure at each corner.
+
+## Why the readings rose with the extracted core
+
+Between the two tables above the gain stage was re-set over temperature,
+which doubled the input coupling Cc from 4 pF to 8 pF (note on the gain
+over corners), and pga_core came to be simulated from its layout. The
+detector takes its signal from gp and gn, behind Cc, so a larger Cc loses
+less to the divider with M1's gate capacitance, most on code 1111, where
+M1's Cgd is multiplied by the Y swing. One run with Cc at 4 pF on a scratch
+copy of commit 0be68b0 (XCCP and XCCN 51.6 um square, not committed;
+`signoff sim benches/blocks.toml detector_mismatch --corner typical`)
+read 72.56 mV at 36 mVpp and 841.0 mV at 400 mVpp, against 75.97 mV and
+870.4 mV with 8 pF: Cc accounts for 0.40 dB of the 0.49 dB rise at 36 mVpp
+and 0.30 dB of the 0.28 dB rise at 400 mVpp at typical. The rest, within
+0.1 dB, was not split between the layout and the other changes of the
+re-set. The other corners were not run with 4 pF.
