@@ -89,24 +89,26 @@ sampled.
 
 `make mismatch` runs levels_ends with ten fixed-seed samples (seed 1) at
 typical, at slow_cold (where levels_ends_high is worst) and at slow_hot
-(where levels_ends_low is worst), with pga_core extracted. On 2026-12-23 at
-commit 79b942b the three corners were started as separate commands
-(`signoff sim signoff/mintide.toml levels_ends -j N --corner CORNER --samples 10 --seed 1`)
-and stopped at the end of the working time: typical ran all ten samples,
-slow_cold four and slow_hot three. The samples that did not run are not
-counted. Each level is judged as in the row (settled output, 400, 142 and
-36 mVpp).
+(where levels_ends_low is worst), with pga_core extracted. Its levels_ends
+line ran whole on 2026-12-23 at commit 0be68b0
+(`signoff sim signoff/mintide.toml levels_ends -j 8 --corner typical,slow_cold,slow_hot --samples 10 --seed 1`,
+38 minutes of wall time, with one other run beside it for its first 20
+minutes). Each level is
+judged as in the row (settled output, 400, 142 and 36 mVpp).
 
 | corner | samples | vpp_min range, mean, sigma (Vpp) | vpp_max range, mean, sigma (Vpp) | without mismatch (min / max) |
 |---|---|---|---|---|
-| typical | 10 | 0.4017 to 0.4118, 0.4055, 0.0028 | 0.4147 to 0.4253, 0.4191, 0.0030 | 0.4044 / 0.4181 |
-| slow_cold | 4 | 0.4069 to 0.4138, 0.4099, 0.0031 | 0.4269 to 0.4336, 0.4301, 0.0031 | 0.4077 / 0.4276 |
-| slow_hot | 3 | 0.3856 to 0.3888, 0.3868, 0.0018 | 0.4005 to 0.4053, 0.4037, 0.0028 | 0.3854 / 0.4015 |
+| typical | 10 | 0.4017 to 0.4118, 0.4055, 0.0028 | 0.4148 to 0.4253, 0.4192, 0.0030 | 0.4044 / 0.4181 |
+| slow_cold | 10 | 0.4047 to 0.4138, 0.4089, 0.0026 | 0.4237 to 0.4336, 0.4288, 0.0029 | 0.4077 / 0.4276 |
+| slow_hot | 10 | 0.3835 to 0.3900, 0.3863, 0.0020 | 0.3998 to 0.4091, 0.4030, 0.0030 | 0.3853 / 0.4015 |
 
-Every sample settled on the same codes as the run without mismatch, with no
-code change in the judged windows, and every sample meets both rows (0.28
-and 0.56 Vpp) by over 0.10 Vpp. At typical the sigma of the settled output
-is 0.003 Vpp, about 0.06 dB.
+Every sample settled on codes 0, 9 and 15, as the runs without mismatch
+did, with no code change in the judged windows, and every sample meets both
+rows (0.28 and 0.56 Vpp) by over 0.10 Vpp. The sigma of the settled output
+is 0.002 to 0.003 Vpp, about 0.05 dB. An earlier start of the same line at
+commit 79b942b, before Rhold was shortened, was stopped after ten samples
+at typical, four at slow_cold and three at slow_hot; its typical figures
+were the same to 0.1 mV, since the settled codes did not change.
 
 An earlier start of the same runs, before the bias block's start-up source
 had its power-down pull-ups, lost its third sample at typical: the
