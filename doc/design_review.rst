@@ -209,8 +209,9 @@ done and the run that covers it.
      - layout/extract.tcl merges parallel fingers (M, which the kit's models
        take as their multiplier and mismatch area) and leaves out coupling
        under 0.5 fF; the MOS get pre_layout=0; the sign-off simulates that
-       netlist (note on the run time of the extracted core). CI takes 57
-       minutes, which stays open.
+       netlist (note on the run time of the extracted core). CI took 57 to
+       62 minutes at first and 32.5 to 33.6 minutes in the latest runs,
+       against a 30-minute aim, which stays open (note on run times).
      - gain bench against the sign-off's extraction at slow_hot; whole
        sign-off on a clean clone; pending row ci_wall_time
    * - F9

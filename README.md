@@ -31,7 +31,7 @@ AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 Every figure below comes from the whole sign-off (`signoff run
 signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
-2026-12-23 at commit 79b942b. In that run pga_core is simulated from its
+2026-12-24 at commit e6cf847. In that run pga_core is simulated from its
 extracted layout (layout/extract.tcl) and every other block from its
 schematic, so the view column says "extracted core" for each row. The worst
 column is the worst over the corners that the row names (typical, slow_cold,
@@ -77,10 +77,8 @@ gain bench (extracted core):
 That run ended SIGNOFF OPEN: every transistor row is met, and the rows not
 met are those of parts not built yet (model_agreement, logic_bench,
 logic_reset and the three flow rows). signoff/pending lists them with every
-other open item: the threshold budget and the detector's scale, the
-mismatch runs not finished on the present circuit, codes 6 and 7 at
-ss, -40 C, 3.6 V, the common-mode step at a change of the d bits, and CI's
-wall time against its 30-minute aim. The crossings of the supply,
+other open item: codes 6 and 7 at ss, -40 C, 3.6 V, the common-mode step at
+a change of the d bits, and CI's wall time against its 30-minute aim. The crossings of the supply,
 temperature and passive ranges are in the note on the corner crossings. The
 design notes in doc/notes/ give the figures behind each item and each design
 failure met so far.

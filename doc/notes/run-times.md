@@ -43,22 +43,33 @@ of its log, and is recorded in the table below.
 | .ci/run on a clean clone, 2026-12-23 (commit 0a80db6), pga_core from layout/extract.tcl, whole sign-off FAIL on wake_common_mode | 57.0 (350 CPU minutes, 1.5 of them system) |
 | .ci/run on a clean clone, 2026-12-23 (commit 1b7c6ad), the same circuit with wake_common_mode pending, whole sign-off OPEN | 57.1 (336 CPU minutes) |
 | .ci/run on a clean clone, 2026-12-23 (commit 79b942b), bias start-up source, levels at 0.7 us a level, whole sign-off OPEN; `make mismatch` runs shared the machine for its last 17 minutes | 61.6 (390 CPU minutes, 1.8 of them system) |
+| .ci/run on a clean clone, 2026-12-23 (commit 544aac0), Rhold shortened, levels at 0.7 us a level, whole sign-off OPEN, run alone | 32.5 (205 CPU minutes, 0.9 of them system) |
+| .ci/run on a clean clone, 2026-12-24 (commit e6cf847), levels at 0.6 us a level, whole sign-off OPEN, run alone | 33.6 (230 CPU minutes, 1.1 of them system) |
 
 ## With the extracted core
 
 Once every bench simulates pga_core from its layout, the whole `.ci/run`
-took 57 to 62 minutes of wall time and 336 to 390 CPU minutes in three runs,
-against the 30-minute aim
-(/usr/bin/time around `.ci/run`, run alone on the 8-core machine). Of that,
-pga_core.toml takes under a minute. The note on the run time of the extracted
-core gives why the sign-off's own finger-split extraction was slower still,
-and how the merged extraction was made.
+took 57 to 62 minutes of wall time and 336 to 390 CPU minutes in three runs
+on 2026-12-23, and 32.5 and 33.6 minutes with 205 and 230 CPU minutes in the
+two latest runs, against the 30-minute aim (/usr/bin/time around
+`.ci/run`, run alone on the 8-core machine except where the table says
+otherwise). pga_core.toml takes under a minute of it. The note on the run
+time of the extracted core gives why the sign-off's own finger-split
+extraction was slower still, and how the merged extraction was made.
+
+Between the run at 79b942b and the run at 544aac0 the circuit changed only
+in the detector's Rhold, which adds no device, yet every run took about
+half its former CPU time (levels_ends at slow_cold 9.6 minutes against 15
+to 21 in the earlier runs). The machine's own speed was not measured, so
+the cause of that halving is not known, and the wall times of runs on
+different days do not compare closely.
 
 The run is long for two reasons. The sixteen step runs start first, and the
 slow_cold ones take the longest of them; levels (one run of 14.5 us at
-typical) starts only after them, and in the second run above it took about
-39 minutes on its own (ps showed it at 31 minutes with no other run left),
-so it sets the end of the sign-off.
+typical) starts only after them, and in one of the runs of 2026-12-23 it
+took about 39 minutes on its own (ps showed it at 31 minutes with no other
+run left), so it sets the end of the sign-off. It still ends last in the two
+latest runs, 10 minutes after the start and 19 to 20 minutes long.
 The im3 runs, which were 1.8 CPU minutes each on the schematic, take several
 minutes each with the extracted core at 25 ps steps. The aim is missed and
 stands in the pending list (ci_wall_time).
@@ -102,6 +113,21 @@ are ordered.
    circuit of commit 0be68b0, among six runs on the machine. The decks
    keep the default solver. Where the time goes (device evaluation or the
    matrix) was not profiled.
+5. Shorter levels again. The first level is held 1.4 us and every other
+   level 0.6 us, judged over its last 0.25 us: 9.8 us of simulated time in
+   place of 11.7 us, with the same settled codes and vpp_min and vpp_max
+   within 0.1 mV at typical (15.9 CPU minutes run alone). In the clean-clone
+   run at commit e6cf847 levels still ended last, 29.6 minutes into the
+   sign-off's simulations after starting at 10.1, and every run was about
+   10 % slower than in the run at 544aac0 (loops at slow_cold 3.8 minutes
+   against 2.9), so the whole took 33.6 minutes against 32.5.
+
+In the two latest runs the simulations took 29 to 30 minutes (the sixteen
+step runs first, levels from 10 minutes in to the end), the planted fault
+3 to 3.5 minutes after them and pga_core's sign-off half a minute before
+them. The sign-off's own order starts levels after the step runs, and the
+step rows run two mismatch samples at every corner, as the specification
+asks.
 
 The 30-minute aim is not met and stands in the pending list with the wall
 time of the last complete run.
