@@ -141,13 +141,15 @@ With the items added with their signs at each corner, and the random items
 (comparator offset and detector mismatch, each at 3 sigma) added linearly,
 both sides close at the four corners: 1.17 dB at worst against 1.42 dB on
 the high side (fast_hot) and 1.47 dB against 1.60 dB on the low side
-(slow_hot). The estimate of the section above (1.25 and 1.57 dB) is met.
+(slow_hot). The section above had estimated 1.25 and 1.57 dB with the
+detector mismatch of the schematic core at every corner.
 
 Added linearly with each item at its own worst corner, which puts the
 detector at fast_hot and the gain at slow_cold together, the sums are 2.07
 dB (high) and 1.71 dB (low); no corner has that combination, because the
-detector reads low where the gain is low. The five crossings of the note on the corner crossings
-were not run again. Their detector readings were made with Rhold at 140.55
+detector reads low where the gain is low.
+
+The five crossings of the note on the corner crossings were not run again. Their detector readings were made with Rhold at 140.55
 um; moved down by the 0.30 dB that the shorter Rhold gave at every corner,
 and summed with the comparator and mismatch items of the corner of the same
 process and temperature and the crossing's own gain, they give at most 1.17
