@@ -45,6 +45,7 @@ of its log, and is recorded in the table below.
 | .ci/run on a clean clone, 2026-12-23 (commit 79b942b), bias start-up source, levels at 0.7 us a level, whole sign-off OPEN; `make mismatch` runs shared the machine for its last 17 minutes | 61.6 (390 CPU minutes, 1.8 of them system) |
 | .ci/run on a clean clone, 2026-12-23 (commit 544aac0), Rhold shortened, levels at 0.7 us a level, whole sign-off OPEN, run alone | 32.5 (205 CPU minutes, 0.9 of them system) |
 | .ci/run on a clean clone, 2026-12-24 (commit e6cf847), levels at 0.6 us a level, whole sign-off OPEN, run alone | 33.6 (230 CPU minutes, 1.1 of them system) |
+| .ci/run on a clean clone, 2026-12-24 (commit b6dc295, documents changed since e6cf847), whole sign-off OPEN, run alone | 39.9 (274 CPU minutes, 1.3 of them system) |
 
 ## With the extracted core
 
@@ -62,7 +63,8 @@ in the detector's Rhold, which adds no device, yet every run took about
 half its former CPU time (levels_ends at slow_cold 9.6 minutes against 15
 to 21 in the earlier runs). The machine's own speed was not measured, so
 the cause of that halving is not known, and the wall times of runs on
-different days do not compare closely.
+different days do not compare closely. The same circuit and decks took
+33.6 minutes at e6cf847 and 39.9 minutes at b6dc295, an hour apart.
 
 The run is long for two reasons. The sixteen step runs start first, and the
 slow_cold ones take the longest of them; levels (one run of 14.5 us at
