@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 BUILD := build
 
-.PHONY: all rtl layout test test-rtl signoff demo blocks crossings mismatch clean
+.PHONY: all rtl layout test test-rtl test-model signoff demo blocks crossings mismatch logic flow plots clean
 
 all: rtl layout
 
@@ -62,6 +62,10 @@ test-rtl: $(BUILD)/sequencer_tb
 	vvp -n $(BUILD)/sequencer_tb | tee $(BUILD)/sequencer_tb.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/sequencer_tb.log
 
+# measurement code of the model benches, and their sweep on a stand-in
+test-model:
+	python3 -m unittest tests.test_model
+
 # SIGN-OFF
 # Every configuration in signoff/, the drawn core before the macro that simulates it
 CONFIGS := signoff/pga_core.toml $(filter-out signoff/pga_core.toml %.limits.toml,$(wildcard signoff/*.toml))
@@ -69,7 +73,7 @@ CONFIGS := signoff/pga_core.toml $(filter-out signoff/pga_core.toml %.limits.tom
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: all test-rtl
+test: all test-rtl test-model
 	for config in $(CONFIGS); do \
 		log=$(BUILD)/signoff_$$(basename $$config .toml).log; \
 		$(SIGNOFF) run $$config | tee $$log; \
@@ -79,8 +83,39 @@ test: all test-rtl
 	echo "open items:"
 	grep -v '^#' signoff/pending | grep .
 
-demo: rtl
+demo: all
 	$(SIGNOFF) sim signoff/mintide.toml step_up --corner typical
+
+# SEQUENCER
+# Model bench and reset test in Icarus, and the OpenROAD flow, each in a fresh folder
+logic:
+	rm -rf $(BUILD)/logic
+	SIGNOFF_DIR=$(abspath $(BUILD)/logic) tests/logic.sh | tee $(BUILD)/logic.log
+	grep -q '^failures = 0$$' $(BUILD)/logic.log
+	grep -q '^reset_unknowns = 0$$' $(BUILD)/logic.log
+
+flow:
+	rm -rf $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) flow/run.sh | tee $(BUILD)/flow.log
+
+# DATASHEET PLOTS
+# The curves of doc/datasheet.md, simulated into build/plots/ and drawn into
+# doc/ by doc/plots.py. PYTHON_EXE can be the EDA tools' own environment, so
+# the plots have an interpreter of their own, and matplotlib is installed
+# into it from PyPI where it is missing. A model run whose row fails still
+# leaves its data, and plots.py refuses a run folder that has none.
+PLOT_PYTHON ?= python3
+PLOTS := $(BUILD)/plots
+PLOT_CORNERS := typical,slow_cold,slow_hot,fast_hot
+
+plots: all
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || $(PLOT_PYTHON) -m pip install -q matplotlib || $(PLOT_PYTHON) -m pip install -q --break-system-packages matplotlib
+	mkdir -p $(PLOTS)
+	$(SIGNOFF) sim benches/plots.toml plot_gain --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/gain | tee $(PLOTS)/gain.log
+	$(SIGNOFF) sim benches/plots.toml plot_step_up plot_step_down --corner typical -j 2 --out $(PLOTS)/steps | tee $(PLOTS)/steps.log
+	$(SIGNOFF) sim signoff/mintide.toml model --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/model | tee $(PLOTS)/model.log || true
+	$(PLOT_PYTHON) doc/plots.py $(PLOTS) --out doc
+	klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/pga_core.gds -rd png=doc/pga_core_layout.png
 
 # Block benches with no row of their own, at typical unless CORNER is given
 BLOCK_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_transfer

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any circuit work, by
 working concrete cases through it at the worst corner. A second reading later
-added cases C1 to C4, and a review of the first whole circuit added F1 to
-F7, and the drawn core F8 and F9. Each row gives the failing case, its severity, what was
+added cases C1 to C4, a review of the first whole circuit added F1 to F7,
+the drawn core F8 and F9, its review F10 to F12, and the review of the
+model's plan M1 to M5. Each row gives the failing case, its severity, what was
 done and the run that covers it.
 
 .. list-table::
@@ -88,8 +89,8 @@ done and the run that covers it.
      - major
      - The model's input sweep in 0.25 dB steps, up and down, at every
        corner, with 3-sigma offsets from block runs, judged against 0.28 to
-       0.56 Vpp. The model is not built yet, so this stands in the pending list.
-     - model bench (pending)
+       0.56 Vpp (note on the real-number model).
+     - sweep_low and sweep_high at the four corners, two samples each
    * - C2
      - Detector mismatch was missing from the threshold budget. With bias
        currents subtracted side by side, 1% error reads about 2 dB high at
@@ -115,8 +116,8 @@ done and the run that covers it.
      - major
      - The port table requires PD to be high while VDD and VDDD rise and for
        at least two CLK periods after both are valid.
-     - sequencer testbench starts in power-down; the reset test in Icarus is
-       pending
+     - sequencer testbench starts in power-down; the reset test in Icarus
+       (logic_reset) starts with every flop unknown
    * - F1
      - At slow_cold every whole-circuit operating point converged only by
        ngspice's transient fallback, and at ss, -40 C, 3.6 V one mismatch
@@ -182,7 +183,7 @@ done and the run that covers it.
        slow_hot). Added with each item at its own worst corner it is 2.07
        and 1.71 dB (note on the threshold budget).
      - threshold budget note; detector_mismatch with ten samples at every
-       corner; the model's 0.25 dB sweeps (pending)
+       corner; sweep_low and sweep_high
    * - F6
      - Each change of k moved the output common mode by up to 153 mV for
        about 50 ns.
@@ -226,4 +227,49 @@ done and the run that covers it.
        VDD in power-down, after one mismatch draw found no operating point
        with them left to leakage.
      - wake bench at the four corners, extracted core
-
+   * - M1
+     - The sweep's 3-sigma offsets would be zero, because the kit's mismatch
+       models load only under a row with samples, so thirty comparator
+       instances in one deck are identical on a row without them.
+     - blocking
+     - sweep_low and sweep_high carry two samples. Each sample's comparator
+       deck has six instances on each tap, and the bench prints the pooled
+       sigma that it measured beside the Vpp figures. The detector's own draw
+       is in each sample's measured transfer and is not added again.
+     - sweep rows, model_offset_sigma_up_mv and model_offset_sigma_down_mv
+   * - M2
+     - A detector transient with the macro's load took 7 to 10 minutes a
+       sample, and benches share no results, so about 20 such runs would add
+       hours of CPU to CI.
+     - major
+     - Gain, bandwidth and the amplitude at gp and gn of every code come from
+       one .ac. The detector's transfer and time constants come from one
+       transient of 6 us without the gain stage, taken against the amplitude
+       measured at gp and gn, with the comparators as their gate capacitance:
+       108 s at typical. Each deck was timed, and the note on run times gives
+       the figures.
+     - note on run times; clean-clone .ci/run
+   * - M3
+     - A 0.25 dB grid misses the worst output at each trip by up to 0.25 dB.
+     - major
+     - Where the code changes between two steps the model bisects the input
+       to 0.01 dB, replaying each trial from the end of the range that the
+       sweep came from, and counts every settled output.
+     - sweep rows; tests of the bisection on a stand-in with known trips
+       (make test-model)
+   * - M4
+     - At 36, 142 and 400 mVpp a model whose detector or taps are off by up
+       to 1.4 dB still picks the transistors' codes, so the agreement row
+       would check only the gain table.
+     - major
+     - The model bench adds two levels 0.5 dB either side of the model's own
+       rising trip out of the 21 dB code, in rising order, held 1 us each.
+     - model_agreement
+   * - M5
+     - A slip in spice/pga_core.spice changes nothing simulated, and signoff
+       refuses a fault on a row that already fails.
+     - major
+     - The planted fault is a ladder unit drawn ten times too long, a block
+       simulated from its schematic, aimed at sweep_high, which it passes
+       without the fault.
+     - tests/faults/ladder_unit_length.patch on the sweep bench

@@ -90,26 +90,41 @@ The project needs these on the machine:
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
   `$PDK_ROOT/ihp-sg13g2`
 - Icarus Verilog (iverilog, vvp), for the sequencer in the whole-circuit
-  benches through d_cosim and for its testbench
+  benches through d_cosim, for the real-number model and for the sequencer's
+  testbenches
+- Python 3 (standard library only), which runs the model benches and their
+  tests
+- OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform,
+  OpenROAD and Yosys, for the sequencer's flow
 - GNU make
 - Magic with the kit's technology files, which draws pga_core from
   layout/pga_core.tcl, and KLayout with its Python module (klayout), which
   adds the rppd marker layer to the GDS and draws the layout picture
+- matplotlib from PyPI, for `make plots` only, which installs it by name
+  where it is missing
 - `signoff`, the project's sign-off command, which runs every bench at its
   corners and holds each figure to the specification. Its last line is the
   verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
   failure is on the pending list, signoff/pending.
 
 `.ci/run` installs the Debian packages that are missing, installs the klayout
-package from PyPI if the Python it uses lacks it, and stops if the kit or
-`signoff` is not there.
+package from PyPI if the Python it uses lacks it, and stops if the kit, the
+flow or `signoff` is not there.
 
 ## Use
 
+On a fresh clone, in this order:
+
 ```
-make demo    # the 21 dB upward step at the typical corner, with its figures
-make test    # sequencer testbench, signoff run on signoff/pga_core.toml and signoff/mintide.toml, then the open items
+make demo    # builds the RTL and the extracted core, then the 21 dB upward step at the typical corner
+make test    # sequencer and model tests, then signoff run on signoff/pga_core.toml and signoff/mintide.toml, then the open items
+```
+
+```
 make layout  # build/gds/pga_core.gds from the Magic script, and build/pex/pga_core.spice, the netlist that the sign-off simulates
+make logic   # the sequencer's self-checking testbench around the model, and its reset test, in Icarus
+make flow    # the sequencer through the OpenROAD flow into build/flow
+make plots   # the datasheet's curves, simulated into build/plots and drawn into doc/ by doc/plots.py
 ```
 
 `make crossings` runs the block benches, levels_ends and step_up at the
@@ -160,7 +175,9 @@ way at power-up.
 | spice/ | one block a file, hand-written subcircuits; pga and mintide are the parents |
 | layout/ | the Magic script that draws pga_core, its extraction script, the marker-layer step and the picture script |
 | rtl/ | the sequencer |
+| model/ | the real-number model of the macro, its input-sequence and sweep testbench, and the command benches that make its figures (bench.py, measure.py) |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the script that the flow bench runs |
 | benches/ | ngspice decks, and benches/blocks.toml for the block benches |
 | signoff/ | the sign-off configurations (the macro, and pga_core as a drawn block), the specification's limits and the pending list |
-| tests/ | the sequencer testbench; tests/faults/ holds the planted faults |
-| doc/ | the design review table and the design notes |
+| tests/ | the sequencer testbenches, the tests of the model benches' measurement code, tests/cases/ with the stand-in model for the sweep tests, and tests/faults/ with the planted faults |
+| doc/ | the datasheet with its plots and their generator (plots.py), the design review table and the design notes |
