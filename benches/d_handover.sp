@@ -1,7 +1,7 @@
-Gain stage: output common-mode step when the three degeneration switches change together, 71 MHz input, through the switch drivers
+Gain stage: output common-mode step when the three degeneration switches change together, 71 MHz input, through their drivers
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
-.include ../spice/switch_driver.spice
+.include ../spice/degeneration_driver.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -26,9 +26,7 @@ Cln outn 0 150f
 
 * GAIN CODE 0 TO 6 AT 300 NS AND BACK AT 700 NS
 Vd din 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
-Xdrv0 vdd 0 din sd0 sd0b switch_driver
-Xdrv1 vdd 0 din sd1 sd1b switch_driver
-Xdrv2 vdd 0 din sd2 sd2b switch_driver
+Xdrv vdd 0 din din din sd0 sd1 sd2 degeneration_driver
 Vsk sk 0 0
 Vskb skb 0 {vdd}
 

@@ -191,11 +191,10 @@ done and the run that covers it.
      - Bypass capacitors on ibias, vbp and the cascode line, so that
        charging a cascode gate and the complement's drain swing no longer
        pull the shared lines. The remaining step is 7 to 11 mV in the block
-       bench. The wider degeneration switches of F2 now kick the common mode
-       by 250 to 344 mV at a change of d, which stays open (notes on the k
-       hand-over and on the degeneration switch step).
-     - k_handover and d_handover block benches at the four corners; pending
-       row degeneration_switch_step
+       bench. The wider degeneration switches of F2 then kicked the common
+       mode by 250 to 344 mV at a change of d, which F10 takes up (notes on
+       the k hand-over and on the degeneration switch step).
+     - k_handover and d_handover block benches at the four corners
    * - F7
      - Most devices of pga_core carried no reason for their size.
      - minor
@@ -227,13 +226,58 @@ done and the run that covers it.
        VDD in power-down, after one mismatch draw found no operating point
        with them left to leakage.
      - wake bench at the four corners, extracted core
+   * - F10
+     - A change of the d bits kicks the output common mode: the eight-times
+       wider degeneration switches release about 3 pC of channel charge into
+       X faster than the CMFB follows (d_handover 223 to 339 mV at the four
+       corners; +262 mV in step_up at slow_hot).
+     - major
+     - The d gates are driven by degeneration_driver, an RC ladder per bit
+       scaled with the switch width (gates at 1.0 V 72 to 80 ns after a
+       change); k keeps switch_driver. The step is 22 to 44 mV, above the
+       20 mV wake limit. The slow_hot attack window leaves about 80 ns, and
+       the measured CMFB response bounds any driver near 26 mV at typical
+       over 75 ns, so closing it needs a change in the gain stage or the
+       vsw trim (note on the degeneration switch step). Open, with three
+       recorded attempts, in the pending row degeneration_switch_step.
+     - d_handover at the four corners; step_up at slow_cold and slow_hot,
+       step_down at slow_hot; gain and k_handover unchanged; step rows of
+       the whole sign-off
+   * - F11
+     - IM3 at 0.4 Vpp on code 0 (stretch row im3_full_code0) is -56.1 dBc at
+       fast_hot (im3 bench, extracted), against -60.8 dBc for the first design
+       (scratch im3 deck, schematic). The mirror copies M2's current with an
+       error that follows the X swing. Against RL, R0 grew 1.3 times and then
+       by a further 21% when the gain codes were centred (17.11 um on the
+       schematic, 18.63 um on the extracted layout), so code 0 now needs more X
+       swing per volt of output while less tone current carries it. The layout,
+       the wider switches and the 8 pF coupling are not the cause.
+     - minor
+     - None. The one cheap lever, X raised by 30 mV through the input_bias
+       replica tap, gave -59.3 dBc (scratch deck, extracted). It still misses,
+       takes margin from M1 and moves the detector's FVF bias. A mend inside
+       pga_core needs a redraw and the gain codes centred again. The row gates
+       nothing and stays missed (note on IM3 at full swing).
+     - im3 bench at fast_hot, extracted (stretch row im3_full_code0); scratch
+       runs of the note on IM3 at full swing, schematic and extracted
+   * - F12
+     - CI took 24.7 to 39.9 minutes on the same circuit against a 30-minute
+       aim, and the model bench adds a whole-macro run at each corner.
+     - major
+     - Each new deck was timed before its bench was written, and the slow
+       parts were cut: the detector deck without the gain stage and the
+       comparators, the ladder by .op, four comparator instances a tap at
+       4 mV/us, and a whole-macro deck of 5 us. The note on run times gives
+       each bench's CPU and wall time, and the 30-minute aim stays open in
+       the pending row ci_wall_time.
+     - clean-clone .ci/run; note on run times
    * - M1
      - The sweep's 3-sigma offsets would be zero, because the kit's mismatch
        models load only under a row with samples, so thirty comparator
        instances in one deck are identical on a row without them.
      - blocking
      - sweep_low and sweep_high carry two samples. Each sample's comparator
-       deck has six instances on each tap, and the bench prints the pooled
+       deck has four instances on each tap, and the bench prints the pooled
        sigma that it measured beside the Vpp figures. The detector's own draw
        is in each sample's measured transfer and is not added again.
      - sweep rows, model_offset_sigma_up_mv and model_offset_sigma_down_mv

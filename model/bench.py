@@ -291,7 +291,7 @@ def comparators(run, per_tap, taps):
     names = []
     for tap in TAPS:
         instances.append(f"Vthreshold{tap} threshold{tap} 0 {taps[f'tap{tap}_v']:.6g}")
-        instances.append(f"Vramp{tap} inp{tap} threshold{tap} pwl(0 -10m 10u 10m 20u -10m)")
+        instances.append(f"Vramp{tap} inp{tap} threshold{tap} pwl(0 -10m 5u 10m 10u -10m)")
         for index in range(per_tap):
             name = f"{tap}_{index}"
             names.append((tap, name))
@@ -320,13 +320,14 @@ Rtop vdd half 100k
 Rbottom half 0 100k
 
 * INSTANCES ON EACH TAP
-* Each tap's own voltage from the ladder run, with an input ramp of 2 mV/us
-* up and down across it, so the delay adds under 0.05 mV. Each instance sees
-* its tap through the ladder's highest source resistance.
+* Each tap's own voltage from the ladder run, with an input ramp of 4 mV/us
+* up and down across it. The delay widens each trip by about 0.13 mV at
+* typical (0.01 dB at t0). Each instance sees its tap through the ladder's
+* highest source resistance.
 """ + "\n".join(instances) + """
 
 * DELAY, 10 MV EITHER SIDE OF T0
-Vedge step threshold0 pwl(0 -10m 21u -10m 21.001u 10m 22u 10m 22.001u -10m)
+Vedge step threshold0 pwl(0 -10m 11u -10m 11.001u 10m 12u 10m 12.001u -10m)
 Rtap_step threshold0 inm_step 29k
 Ibias_step vdd ib_step 10u
 Xc_step vdd 0 step inm_step out_step ib_step en comparator
@@ -334,11 +335,11 @@ Cload_step out_step 0 20f
 
 .control
 save half out_step """ + " ".join(f"inp{tap}" for tap in TAPS) + " " + " ".join(f"out{name}" for _, name in names) + """
-tran 5n 23u 0 20n
+tran 5n 13u 0 20n
 """ + "".join(measures) + """
-meas tran t_rise when v(out_step)=v(half) rise=1 from=21u
-meas tran t_fall when v(out_step)=v(half) fall=1 from=22u
-let delay_ns = 0.5*((t_rise - 21.0005u) + (t_fall - 22.0005u))*1e9
+meas tran t_rise when v(out_step)=v(half) rise=1 from=11u
+meas tran t_fall when v(out_step)=v(half) fall=1 from=12u
+let delay_ns = 0.5*((t_rise - 11.0005u) + (t_fall - 12.0005u))*1e9
 echo "delay_ns = $&delay_ns"
 .endc"""
     required.append("delay_ns")
@@ -559,7 +560,7 @@ def bench_sweep(run):
     # Thresholds at the instances' mean plus and minus three sigma. Each trip's
     # worst output comes from one of the two runs.
     small, detector_result, comparator_values, files, (sigma_up, sigma_down) = block_figures(
-        run, 6, {"high": 3.0, "low": -3.0})
+        run, 4, {"high": 3.0, "low": -3.0})
     print_block_figures(small, detector_result, comparator_values)
     print(f"model_offset_sigma_up_mv = {sigma_up * 1e3:.4g}")
     print(f"model_offset_sigma_down_mv = {sigma_down * 1e3:.4g}")

@@ -39,8 +39,8 @@ module mintide_model #(
     // thresholds: ladder taps, and each comparator's rising and falling trip
     // against its tap
     real tap_v [0:6] = '{0.08975, 0.12671, 0.17950, 0.25341, 0.35900, 0.50682, 0.71272};
-    real trip_up_v [0:6] = '{0.00131, 0.00132, 0.00132, 0.00133, 0.00133, 0.00134, 0.00136};
-    real trip_down_v [0:6] = '{-0.00089, -0.00089, -0.00089, -0.00090, -0.00091, -0.00092, -0.00093};
+    real trip_up_v [0:6] = '{0.00145, 0.00145, 0.00145, 0.00146, 0.00147, 0.00148, 0.00149};
+    real trip_down_v [0:6] = '{-0.00097, -0.00098, -0.00098, -0.00099, -0.00099, -0.00101, -0.00102};
     real comparator_delay_ns = 16.0;
 
     initial load_figures();

@@ -96,38 +96,32 @@ module model_tb;
         $display("trip %s %.6f %.6f %0d %.6f", direction, kept, changed, old_code, kept_vout);
     endtask
 
+    // One step of the sweep, bisected where the code changes
+    task automatic sweep_step(string direction, real start, real level, inout real last);
+        int previous;
+        previous = code_of(gain);
+        settle(level);
+        point(direction, level);
+        if (code_of(gain) != previous) begin
+            bisect(direction, start, last, level);
+            settle(level);
+        end
+        last = level;
+    endtask
+
     task automatic run_sweep();
-        int steps, previous;
-        real level, last;
+        int steps;
+        real last;
         steps = $ceil(db(HIGH_VPP / LOW_VPP) / STEP_DB);
         #(RELEASE_NS) pd = 1'b0;
 
         settle(LOW_VPP);
         point("up", LOW_VPP);
         last = LOW_VPP;
-        for (int i = 1; i <= steps; i++) begin
-            level = i == steps ? HIGH_VPP : LOW_VPP * 10.0 ** (i * STEP_DB / 20.0);
-            previous = code_of(gain);
-            settle(level);
-            point("up", level);
-            if (code_of(gain) != previous) begin
-                bisect("up", LOW_VPP, last, level);
-                settle(level);
-            end
-            last = level;
-        end
-
-        for (int i = steps - 1; i >= 0; i--) begin
-            level = LOW_VPP * 10.0 ** (i * STEP_DB / 20.0);
-            previous = code_of(gain);
-            settle(level);
-            point("down", level);
-            if (code_of(gain) != previous) begin
-                bisect("down", HIGH_VPP, last, level);
-                settle(level);
-            end
-            last = level;
-        end
+        for (int i = 1; i <= steps; i++)
+            sweep_step("up", LOW_VPP, i == steps ? HIGH_VPP : LOW_VPP * 10.0 ** (i * STEP_DB / 20.0), last);
+        for (int i = steps - 1; i >= 0; i--)
+            sweep_step("down", HIGH_VPP, LOW_VPP * 10.0 ** (i * STEP_DB / 20.0), last);
     endtask
 
     initial begin

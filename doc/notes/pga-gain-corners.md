@@ -213,8 +213,10 @@ run by `ngspice -b` on the old cells with each corner's model libraries.
 | slow_hot | -64.1 | -66.4 | -69.4 | -62.6 |
 | fast_hot | -60.8 | -56.5 | -67.1 | -71.4 |
 
-At fast_hot the code 0 stretch figure misses -60 dBc. No single change
-causes it. In scratch runs at fast_hot (`ngspice -b`, schematic), undoing the larger RL and R, the cascode feed or the 8 pF
+The "after" column was taken with the degeneration halves centred on the
+schematic (R0 halves of 17.11 um), before they were centred again on the
+extracted layout. At fast_hot the code 0 stretch figure misses -60 dBc. No
+single change causes it (note on IM3 at full swing). In scratch runs at fast_hot (`ngspice -b`, schematic), undoing the larger RL and R, the cascode feed or the 8 pF
 coupling one at a time recovers 1.2, 1.1 and 0.8 dB, and undoing the switch
 widths or the bypass capacitors recovers nothing. At fast_hot the M2 current
 carries -63.0 dBc of IM3 and the mirror output -56.3 dBc, so the mirror adds

@@ -33,7 +33,7 @@ nothing else.
 | small_signal | .ac of every code from the source: gain at 71 MHz, -3 dB bandwidth, amplitude at gp and gn; .noise of the 21 dB code | input_bias, pga_core (extracted), detector |
 | detector | one transient of 6.0 us: the held voltage at eleven levels from 30 to 450 mVpp, and the hold and filter time constants from a 36 to 400 mVpp step and a 400 to 30 mVpp step | input_bias, detector |
 | ladder | the seven taps from the 1.2 V reference, by .op | ladder |
-| comparators | trips up and down across each tap at 2 mV/us, one instance a tap for the model bench and six for the sweep bench, and the delay for a 10 mV step | comparator |
+| comparators | trips up and down across each tap at 4 mV/us, one instance a tap for the model bench and four for the sweep bench, and the delay for a 10 mV step | comparator |
 
 Some choices in these decks were made for run time:
 
@@ -80,7 +80,7 @@ bisects the input to 0.01 dB, replaying each trial from the end of the range
 that the sweep came from, so the comparators carry the sweep's history. Every
 settled output counts, and the bisection's last point before each change is
 the worst output at that trip. Each sample runs the sweep twice, with every
-threshold at the mean of its tap's six instances plus three pooled sigmas
+threshold at the mean of its tap's four instances plus three pooled sigmas
 and minus three, and the rows take the least and largest output of both.
 
 Each sample's detector is its own draw, so its mismatch is in the measured
