@@ -126,6 +126,26 @@ macro on at once still pulses PD this way at power-up.
 
 Every row of the specification with its limit and the worst figure over its corners from the final sign-off run, extracted core.
 
+## Output common mode at a code change
+
+A change of the gain code moves the output common mode for a short time,
+which a DC-coupled next stage sees on every code change of the attack. The
+k bit switches mirror units whose hand-over is matched, and moves the
+one-period average of the output common mode by 7.1 and 11.2 mV (k_handover
+block bench at typical, extracted pga_core, 2026-12-24). The d bits switch wide
+degeneration switches whose channel charge goes into the gain stage's X
+nodes. Their gates are driven through an RC ladder for each bit, so the
+charge leaves over about 75 ns and the common-mode loop follows most of it.
+
+| code change | one-period average of the output common mode | run |
+|---|---|---|
+| code 0 to 6 and back (d bits only), four corners | 22 to 44 mV | d_handover block bench, drivers from their schematic, pga_core extracted, 2026-12-24 |
+| 21 dB upward step at slow_hot, every bit at once (sample 2) | +62 mV at most, within 9 mV from 49 ns after the change | step_up deck at slow_hot rerun with its waveforms written, pga_core extracted, 2026-12-24 (note on the degeneration switch step) |
+| 21 dB upward step at slow_hot, d bits then k 62 ns later (sample 1) | 42 mV, then 35 mV | the same run |
+
+This step is above the 20 mV that the wake row allows at READY and is not
+signed off (see below).
+
 ## Typical curves
 
 The curves come from `make plots`, which runs the decks of benches/plots.toml
