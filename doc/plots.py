@@ -264,8 +264,8 @@ def plot_transfer(runs, out):
     top = axes.secondary_xaxis("top", functions=(lambda db: 400 * 10 ** (np.asarray(db) / 20), lambda mvpp: level_db(np.clip(mvpp, 1e-3, None) / 1e3)))
     top.set_xticks([36, 50, 71, 100, 142, 200, 283, 400])
     top.set_xlabel("input (mVpp)")
-    axes.set_title(f"Output against input: model sweep in 0.25 dB steps, nominal thresholds (lines, up solid, down dashed),\n"
-                   f"whole circuit with {label} pga_core (points)")
+    axes.set_title(f"Model sweep in 0.25 dB steps at nominal thresholds (up solid, down dashed)\n"
+                   f"and whole circuit with {label} pga_core (points)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     handles = [plt.Line2D([], [], color=CORNER_COLOURS[corner], label=corner) for corner in CORNERS]
     axes.legend(handles=handles, loc="lower center", ncol=4)

@@ -31,12 +31,16 @@ AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 Every figure below comes from the whole sign-off (`signoff run
 signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
-2026-12-24 at commit e6cf847. In that run pga_core is simulated from its
+2026-12-24 at commit 3925d03. In that run pga_core is simulated from its
 extracted layout (layout/extract.tcl) and every other block from its
-schematic, so the view column says "extracted core" for each row. The worst
+schematic, so the view column says "extracted core" for the transistor rows.
+The model rows run the real-number model (model/) on figures that its own
+block decks gave at the same corner, with the same extracted core. The worst
 column is the worst over the corners that the row names (typical, slow_cold,
-slow_hot and fast_hot, with two mismatch samples each for the step rows); the
-range is over the same runs.
+slow_hot and fast_hot, with two mismatch samples each for the step and sweep
+rows); the range is over the same runs. The run ended SIGNOFF PASS for
+signoff/mintide.toml and for signoff/pga_core.toml, with every planted fault
+caught.
 
 | row | limit | worst | where | range | view |
 |---|---|---|---|---|---|
@@ -44,25 +48,33 @@ range is over the same runs.
 | step_up_high (Vpp) | at most 0.56 | 0.411 | slow_cold | 0.386 to 0.411 | extracted core |
 | step_down_low (Vpp) | at least 0.28 | 0.375 | fast_hot | 0.375 to 0.421 | extracted core |
 | step_down_high (Vpp) | at most 0.56 | 0.421 | slow_cold | 0.375 to 0.421 | extracted core |
-| levels_low (Vpp, typical only) | at least 0.28 | 0.340 | typical | | extracted core |
-| levels_high (Vpp, typical only) | at most 0.56 | 0.414 | typical | | extracted core |
+| levels_low (Vpp, typical only) | at least 0.28 | 0.340 | typical |  | extracted core |
+| levels_high (Vpp, typical only) | at most 0.56 | 0.414 | typical |  | extracted core |
 | levels_ends_low (Vpp) | at least 0.28 | 0.385 | slow_hot | 0.385 to 0.408 | extracted core |
 | levels_ends_high (Vpp) | at most 0.56 | 0.428 | slow_cold | 0.397 to 0.428 | extracted core |
 | gain_step_min (dB) | at least 2 | 2.75 | slow_hot | 2.75 to 2.93 | extracted core |
 | gain_step_max (dB) | at most 4 | 3.18 | slow_cold | 3.05 to 3.18 | extracted core |
-| bandwidth (MHz, lowest code) | at least 140 | 164.7 | slow_hot | 164.7 to 191.4 | extracted core |
-| input_noise (nV/rtHz, 21 dB code) | at most 10 | 7.34 | slow_hot | 5.41 to 7.34 | extracted core |
-| im3_code0 (dBc, 0.2 Vpp) | at most -60 | -68.2 | fast_hot | -81.2 to -68.2 | extracted core |
-| im3_code7 (dBc, 0.2 Vpp) | at most -60 | -74.9 | slow_hot | -85.3 to -74.9 | extracted core |
-| im3_full_code0 (dBc, 0.4 Vpp, stretch) | at most -60 | -56.1, missed | fast_hot | -69.3 to -56.1 | extracted core |
-| im3_full_code7 (dBc, 0.4 Vpp, stretch) | at most -60 | -62.9 | slow_hot | -73.9 to -62.9 | extracted core |
+| bandwidth (MHz) | at least 140 | 164.7 | slow_hot | 164.7 to 191.4 | extracted core |
+| input_noise (nV/rtHz) | at most 10 | 7.34 | slow_hot | 5.41 to 7.34 | extracted core |
+| im3_code0 (dBc) | at most -60 | -68.2 | fast_hot | -81.2 to -68.2 | extracted core |
+| im3_code7 (dBc) | at most -60 | -74.9 | slow_hot | -85.3 to -74.9 | extracted core |
+| im3_full_code0 (dBc, stretch) | at most -60 | -56.1, missed | fast_hot composite_vpp=0.4 | -69.3 to -56.1 | extracted core |
+| im3_full_code7 (dBc, stretch) | at most -60 | -62.9 | slow_hot composite_vpp=0.4 | -73.9 to -62.9 | extracted core |
 | wake_ready (ns) | at most 1000 | 827.3 | slow_hot | 827.1 to 827.3 | extracted core |
 | wake_common_mode (mV) | at most 20 | 12.5 | slow_hot | 0.1 to 12.5 | extracted core |
-| wake_reset_code (1 = yes) | at least 1 | 1 | every corner | | extracted core |
-| active_power (mW, 3.3 V, 27 C) | at most 9 | 6.74 | typical | | extracted core |
-| power_down_current (uA, 125 C, stretch) | at most 1 | 0.063 | fast_hot | 0.013 to 0.063 | extracted core |
+| wake_reset_code (1 = yes) | at least 1 | 1 | every corner |  | extracted core |
+| active_power (mW, typical only) | at most 9 | 6.78 | typical |  | extracted core |
+| power_down_current (uA, stretch) | at most 1 | 0.063 | fast_hot temp=125 | 0.013 to 0.063 | extracted core |
 | cmfb_phase_margin (deg) | at least 45 | 65.7 | slow_cold | 65.7 to 73.1 | extracted core |
-| fvf_phase_margin (deg, gain stage and detector) | at least 45 | 53.7 | slow_cold | 53.7 to 58.3 | extracted core |
+| fvf_phase_margin (deg) | at least 45 | 53.7 | slow_cold | 53.7 to 58.3 | extracted core |
+| model_agreement (dB) | at most 0.5 | 0.054 | fast_hot | 0.010 to 0.054 | model and extracted core |
+| logic_bench (count) | at most 0 | 0 | Icarus, no corner |  | RTL and model |
+| logic_reset (count) | at most 0 | 0 | Icarus, no corner |  | RTL |
+| flow_violations (count) | at most 0 | 0 | slow and fast Liberty |  | routed sequencer |
+| flow_setup_slack (ns) | at least 0 | 23.8 | slow and fast Liberty, 5 % derate |  | routed sequencer |
+| flow_hold_slack (ns) | at least 0 | 0.101 | slow and fast Liberty, 5 % derate |  | routed sequencer |
+| sweep_low (Vpp) | at least 0.28 | 0.288 | slow_hot | 0.288 to 0.328 | model, block figures with extracted core |
+| sweep_high (Vpp) | at most 0.56 | 0.539 | fast_hot | 0.484 to 0.539 | model, block figures with extracted core |
 
 Gain of codes 0 to 7 at 71 MHz from the source, in dB, from the same run's
 gain bench (extracted core):
@@ -74,14 +86,15 @@ gain bench (extracted core):
 | slow_hot | -0.11, 2.87, 5.62, 8.60, 11.69, 14.66, 17.58, 20.56 |
 | fast_hot | -0.14, 2.87, 5.81, 8.82, 11.87, 14.88, 17.64, 20.65 |
 
-That run ended SIGNOFF OPEN: every transistor row is met, and the rows not
-met are those of parts not built yet (model_agreement, logic_bench,
-logic_reset and the three flow rows). signoff/pending lists them with every
-other open item: codes 6 and 7 at ss, -40 C, 3.6 V, the common-mode step at
-a change of the d bits, and CI's wall time against its 30-minute aim. The crossings of the supply,
-temperature and passive ranges are in the note on the corner crossings. The
-design notes in doc/notes/ give the figures behind each item and each design
-failure met so far.
+The sweep bench measured a comparator offset sigma of 1.55 to 2.03 mV over
+its eight samples. The stretch row im3_full_code0 is printed as missed and
+gates nothing (note on IM3 at full swing). signoff/pending lists what is
+still open outside the rows: the output common-mode step at a change of the
+d bits (22 to 44 mV against the wake row's 20 mV), codes 6 and 7 at ss,
+-40 C, 3.6 V, and CI's wall time against its 30-minute aim. The datasheet
+(doc/datasheet.md) gives the macro's figures with minimum, typical and
+maximum, and the design notes in doc/notes/ give the figures behind each item
+and each design failure met so far.
 
 ## Tools
 

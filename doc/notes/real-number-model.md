@@ -47,11 +47,11 @@ Some choices in these decks were made for run time:
 - In the detector deck the gain stage is left out and the comparators are a
   240 fF capacitor on vhold. The transfer is taken against the amplitude
   measured at gp and gn, so the gain stage's loading enters through the
-  small-signal deck's coupling instead. With the comparators in place the
-  deck took 388 s at typical against 108 s, and read within 0.04 dB (scratch
-  runs of the same deck on 2026-12-24). With the gain stage in place (the
-  detector harness of the block benches) a transient of this length takes
-  tens of minutes at slow_cold.
+  small-signal deck's coupling instead. With the comparators in place a
+  5.6 us version of the deck took 388 s of wall time at typical against
+  108 s, and read within 0.04 dB (scratch runs on 2026-12-24). With the gain
+  stage in place (the detector harness of the block benches) a transient of
+  1.2 us took 707 s of CPU at slow_cold.
 - The ladder's 227 rppd units are simulated once by .op, and the comparators
   are tied to ideal copies of its taps through the ladder's highest source
   resistance (29 kOhm), as in the comparator offset bench.
@@ -89,3 +89,18 @@ own input coupling, would take about ten times the 108 s of the detector deck
 in every one of the eight sweep runs and the eight runs of the planted fault.
 The detector's three sigma (0.14 to 0.26 dB at 36 mVpp over the corners) is
 covered by the threshold budget, by analysis (note on the threshold budget).
+
+## Results
+
+In the sign-off run of `.ci/run` at commit 3925d03 (2026-12-24) the model
+agreed with the transistors within 0.029, 0.010, 0.034 and 0.054 dB at
+typical, slow_cold, slow_hot and fast_hot, and took the same code as the
+transistors at all five levels of every corner. Its lowest rising trip lay
+at 43.0 mVpp at typical, against 42.4 mVpp for the nominal boundary. The
+sweeps with the three-sigma thresholds gave 0.288 Vpp at least (slow_hot,
+on the way down just below 38.3 mVpp, where the 18 dB code is still held)
+and 0.539 Vpp at most (fast_hot, on the way up just below 50 mVpp, where
+the 21 dB code is still held), with a pooled comparator offset sigma of 1.55
+to 2.03 mV over the eight samples. The low side thus keeps 0.24 dB and the
+high side 0.33 dB of margin, where the threshold budget estimated 0.13 dB
+at slow_hot and 0.25 dB at fast_hot (note on the threshold budget).

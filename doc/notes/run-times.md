@@ -133,3 +133,45 @@ asks.
 
 The 30-minute aim is not met and stands in the pending list with the wall
 time of the last complete run.
+
+## Model, sweep, logic and flow benches
+
+Each new deck was timed on its own before the benches were written, and the
+slow parts were cut (note on the real-number model). The figures below are
+CPU times (user seconds of /usr/bin/time around `signoff sim` or ngspice)
+on 2026-12-24, on the 8-core machine while other runs shared it; where only
+the wall time was taken, the table says so. The detector deck as used is
+6.0 us, 0.4 us longer than the versions timed here.
+
+| deck or bench | corner | CPU | what was cut |
+|---|---|---|---|
+| detector transient of the detector harness, 1.2 us, gain stage extracted | slow_cold | 707 s | the gain stage left out of the model's deck |
+| model's detector deck, 5.6 us, with the four comparators | typical | 388 s (wall) | the comparators replaced by 240 fF (0.04 dB) |
+| model's detector deck, 5.6 us, with 240 fF | typical | 108 s (wall) | |
+| comparator deck with the ladder in it, 6 instances a tap | slow_cold | 376 s (wall) | the ladder by .op, 4 instances a tap, 4 mV/us |
+| comparator deck, 4 instances a tap, 4 mV/us | typical | 41 s | |
+| model bench (blocks, model, whole macro of 5.0 us) | typical | 683 s | |
+| model bench | slow_cold | 1031 s | |
+| model bench | slow_hot and fast_hot together | 1399 s | |
+| sweep bench, one sample | fast_hot | 285 s | |
+| logic bench and reset test | none | 7 s | |
+| flow, 2 cores | none | 70 s | |
+
+The four model runs add about 52 CPU minutes, the eight sweep runs about 38
+and the planted ladder fault's eight sweep runs about 38 more. The model
+bench's whole-macro deck is most of its time.
+
+The whole .ci/run on a clean clone at commit d33b7f2, run alone, took 40.0
+min of wall time and 250 CPU minutes (2400 s; 15017 s user, 81 s system), with
+pga_core.toml SIGNOFF PASS and mintide.toml SIGNOFF PASS. In that run the
+sweep rows ran their two samples at typical alone, because a row's samples
+run only at the typical corner unless its corners are named; the next run
+names them.
+
+At commit 3925d03, with the sweep rows at the four corners, the whole
+.ci/run on a clean clone took 45.5 min of wall time and 258 CPU minutes
+(2730 s; 15501 s user, 79 s system), run alone, with both configurations
+SIGNOFF PASS. The sign-off's simulations took 30.9 min and its three planted
+faults 14.2 min. The ladder fault reruns the sweep bench at every corner
+and sample, eight runs, which the sign-off ran two at a time. The 30-minute
+aim is missed by about 15 minutes and stays in the pending list.

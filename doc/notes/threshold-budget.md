@@ -155,3 +155,14 @@ and summed with the comparator and mismatch items of the corner of the same
 process and temperature and the crossing's own gain, they give at most 1.17
 dB high (ss, -40 C, 3.0 V, bcs) and 1.03 dB low (ff, 125 C, 3.6 V, wcs).
 That is an estimate from those runs, not a sum of runs on this circuit.
+
+## The model's sweeps
+
+The sweep rows now run the budget's case on the model at every corner: the
+comparators at their mean plus and minus three sigma from four instances a
+tap, each sample's own detector draw in its measured transfer, and the input
+bisected to 0.01 dB at every trip. In the sign-off run at commit 3925d03 the
+least output was 0.288 Vpp (slow_hot) and the largest 0.539 Vpp (fast_hot),
+0.24 and 0.33 dB inside the limits, where the sums above leave 0.13 and
+0.25 dB. The detector's own three sigma is not in the sweeps (note on the
+real-number model), so the budget above remains its only cover.
