@@ -43,7 +43,6 @@ class Run:
             self.kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; run this through signoff")
-        self.seeded = bool(os.environ.get("SIGNOFF_SEED", "").strip())
         osdi = self.kit / "libs.tech" / "ngspice" / "osdi"
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
         lines += [f"osdi {osdi / name}" for name in OSDI]
@@ -62,6 +61,9 @@ class Run:
         for line in text.splitlines():
             if re.match(r"^\s*(Error|error)\b", line) or "simulation(s) aborted" in line:
                 raise BenchError(f"{deck.name}: {line.strip()}")
+            # a node that only the transient fallback defines is floating
+            if "Transient op started" in line:
+                raise BenchError(f"{deck.name}: the operating point needed the transient fallback")
         return read_values(text, required)
 
     def verilog(self, name, sources):
@@ -82,12 +84,12 @@ class Run:
 
 
 # FRONT END
-# The analog path as the macro wires it, less the switch drivers and level
-# shifters: the bench drives en, clear and the code nodes. Each block takes
+# The input coupling, gain stage and detector as the macro wires them: the
+# bench drives en, clear and the code nodes. Each block takes
 # 10 uA into its own diode, as the bias block gives. The bias block is left
 # out because it also rests at zero current, which leaves the operating point
 # of an enabled front end to the transient fallback.
-def front_end(with_core, with_thresholds):
+def front_end(with_core):
     parts = ["""
 * SUPPLIES AND INPUT COUPLING
 Vdd vdd 0 {vdd}
@@ -107,26 +109,6 @@ Con outn 0 150f
 Iib_detector 0 ib_detector 10u
 Xdet vdd 0 gp gn vhold clear ib_detector en detector
 """)
-    if with_thresholds:
-        parts.append("""
-* THRESHOLDS AND COMPARATORS
-Vref vref_src 0 1.2
-Rref vref_src vref 100
-Xladder vref 0 en t0 t1 t2 t3 t4 t5 t6 ladder
-Iib_c0 0 ib_c0 10u
-Iib_c1 0 ib_c1 10u
-Iib_c2 0 ib_c2 10u
-Iib_c3 0 ib_c3 10u
-Xc0 vdd 0 vhold t1 h0 ib_c0 en comparator
-Xc1 vdd 0 vhold t3 h1 ib_c1 en comparator
-Xc2 vdd 0 vhold t5 h2 ib_c2 en comparator
-Xmux vdd 0 t0 t2 t4 t6 h0 h1 h2 ref3 ref_mux
-Xc3 vdd 0 vhold ref3 h3 ib_c3 en comparator
-Ch0 h0 0 20f
-Ch1 h1 0 20f
-Ch2 h2 0 20f
-Ch3 h3 0 20f
-""")
     return "".join(parts)
 
 
@@ -137,7 +119,7 @@ def code_bits(code):
 
 # GAIN, COUPLING AND NOISE
 def small_signal(run):
-    body = f"""{front_end(with_core=True, with_thresholds=False)}
+    body = f"""{front_end(with_core=True)}
 Ven en 0 {{vdd}}
 Vclear clear 0 0
 Cthresholds vhold 0 240f
@@ -207,7 +189,7 @@ echo "hold{index}_v = $&hold{index}_v"
 echo "input{index}_vpp = $&input{index}_vpp"
 """)
         required += [f"hold{index}_v", f"input{index}_vpp"]
-    body = f"""{front_end(with_core=False, with_thresholds=False)}
+    body = f"""{front_end(with_core=False)}
 * COMPARATOR INPUTS
 * Their gates stand in as a capacitor. With the comparators in place the
 * run took 3.6 times as long at typical and read within 0.04 dB.

@@ -26,7 +26,8 @@ are the typical corner.
 The two command benches (`model/bench.py model` and `model/bench.py sweep`)
 make their own figures at their corner before they run the model. Each run
 writes its decks, logs and `figures_*.txt` into its run folder and reads
-nothing else.
+nothing else. A deck that ngspice stops, a figure it does not print, or an
+operating point that needs the transient fallback fails the bench.
 
 | deck | what it gives | cells |
 |---|---|---|
