@@ -40,7 +40,8 @@ column is the worst over the corners that the row names (typical, slow_cold,
 slow_hot and fast_hot, with two mismatch samples each for the step and sweep
 rows); the range is over the same runs. The run ended SIGNOFF PASS for
 signoff/mintide.toml and for signoff/pga_core.toml, with every planted fault
-caught.
+caught. `signoff run --release` on both configurations, run afterwards on the
+same clone, also ended SIGNOFF PASS.
 
 | row | limit | worst | where | range | view |
 |---|---|---|---|---|---|

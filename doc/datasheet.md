@@ -294,4 +294,7 @@ What follows is outside its rows, or a stretch row it prints as missed.
   threshold budget).
 - Noise is from .noise on the small-signal circuit, because ngspice has no
   periodic noise analysis; the clocked parts add none in it.
-- `signoff run signoff/mintide.toml --release` RELEASE_RESULT
+- `signoff run --release` was run on the same clean clone at commit
+  3925d03 after `.ci/run` and ended SIGNOFF PASS for signoff/mintide.toml
+  and for signoff/pga_core.toml. The release bars judge the rows; the items
+  above stand in the project's pending list, outside them.
