@@ -175,3 +175,7 @@ SIGNOFF PASS. The sign-off's simulations took 30.9 min and its three planted
 faults 14.2 min. The ladder fault reruns the sweep bench at every corner
 and sample, eight runs, which the sign-off ran two at a time. The 30-minute
 aim is missed by about 15 minutes and stays in the pending list.
+
+At commit deb5e30 (documents, plots and one check in model/bench.py changed
+since 3925d03) the same clean-clone run took 41.5 min and 233 CPU minutes
+(2490 s; 13960 s user), run alone, with both configurations SIGNOFF PASS.
