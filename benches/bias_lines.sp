@@ -6,7 +6,7 @@ Rref iref_pin iref 1k
 Ven en 0 pwl(0 0 200n 0 201n {vdd})
 Venb enb 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 * clearb high: the core line's start-up boost is off, as after the wake count
-Xbias vdd 0 iref en enb vdd o0 o1 o2 o3 o4 o5 o6 bias
+Xbias vdd 0 iref en enb vdd o0 o1 o2 o3 o4 o5 o6 o7 bias
 V0 o0 0 0.8
 V1 o1 0 1.2
 V2 o2 0 2.2
@@ -14,6 +14,7 @@ V3 o3 0 0.8
 V4 o4 0 0.8
 V5 o5 0 0.8
 V6 o6 0 0.8
+V7 o7 0 0.8
 
 .control
 save vdd#branch v0#branch v2#branch iref xbias.vbnc

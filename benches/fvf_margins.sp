@@ -25,7 +25,7 @@ Rsp sp inp 500
 Rsn sn inn 500
 
 * DEVICE UNDER TEST
-Xin vddi 0 inp inn gp gn ibi en input_bias
+Xin vddi 0 inp inn gp gn ibi en hr input_bias
 Cdp gp 0 150f $ detector input
 Cdn gn 0 150f
 Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core

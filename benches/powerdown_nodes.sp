@@ -25,7 +25,7 @@ Rbias_core vbench ib_core 1g
 * INPUT AND GAIN STAGE GATES
 Rsp inp 0 500
 Rsn inn 0 500
-Xin vdd 0 inp inn gp gn ib_in en input_bias
+Xin vdd 0 inp inn gp gn ib_in en hr input_bias
 Xcore vdd 0 gp gn outp outn 0 0 0 0 vdd ib_core en pga_core
 
 * DETECTOR, LADDER AND COMPARATORS AS IN THE MACRO

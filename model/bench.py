@@ -94,7 +94,7 @@ def front_end(with_core):
 * SUPPLIES AND INPUT COUPLING
 Vdd vdd 0 {vdd}
 Iib_input 0 ib_input 10u
-Xin vdd 0 inp inn gp gn ib_input en input_bias
+Xin vdd 0 inp inn gp gn ib_input en hr input_bias
 """]
     if with_core:
         parts.append("""

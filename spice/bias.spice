@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref en enb clearb o0 o1 o2 o3 o4 o5 o6
+.subckt bias vdd vss iref en enb clearb o0 o1 o2 o3 o4 o5 o6 o7
 
 * REFERENCE
 * unit NMOS 4u/2u per 10 uA, overdrive near 0.25 V
@@ -32,6 +32,8 @@ XMO5 c5 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 XMO5C o5 vbpc c5 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 XMO6 c6 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 XMO6C o6 vbpc c6 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
+XMO7 c7 vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u $ switch_gate
+XMO7C o7 vbpc c7 vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.7p ad=1.5p ps=11.4u pd=5.5u
 
 * START-UP OF THE CORE'S LINE
 * o1 feeds pga_core's ibias pin, whose 2 pF of k hand-over capacitors and the

@@ -1,6 +1,6 @@
 * Input coupling and the FVF replica that sets the gate bias vcmi
 
-.subckt input_bias vdd vss inp inn gp gn ibias en
+.subckt input_bias vdd vss inp inn gp gn ibias en hr
 
 * POWER-DOWN
 XPI enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -11,8 +11,8 @@
 .subckt mintide vdd vddd vss inp inn outp outn iref vref clk pd freeze ready gain3 gain2 gain1 gain0
 
 * BIAS AND SIGNAL PATH
-Xbias vdd vss iref en enb clearb ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 bias
-Xpga vdd vss vdd inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en pga
+Xbias vdd vss iref en enb clearb ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 ib_switch_gate bias
+Xpga vdd vss vdd inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en hr pga
 Xdetector vdd vss gp gn vhold clear ib_detector en detector
 
 * THRESHOLDS AND COMPARATORS

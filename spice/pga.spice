@@ -3,8 +3,8 @@
 .include switch_driver.spice
 .include degeneration_driver.spice
 
-.subckt pga vdd vss vsw inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en
-Xinput vdd vss inp inn gp gn ib_input en input_bias
+.subckt pga vdd vss vsw inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en hr
+Xinput vdd vss inp inn gp gn ib_input en hr input_bias
 Xcore vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ib_core en pga_core
 
 * SWITCH DRIVERS
