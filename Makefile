@@ -64,7 +64,7 @@ test-rtl: $(BUILD)/sequencer_tb
 
 # measurement code of the model benches, and their sweep on a stand-in
 test-model:
-	python3 -m unittest tests.test_model
+	python3 -m unittest tests.test_model tests.test_trim
 
 # SIGN-OFF
 # Every configuration in signoff/, the drawn core before the macro that simulates it

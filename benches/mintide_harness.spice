@@ -18,6 +18,12 @@ Vclk clk 0 pulse(0 {vddd} 0 1n 1n 14.625n 31.25n)
 Vpd pd pd_again pwl(0 {vddd} {t_release} {vddd} {t_release+1n} 0)
 Vfreeze freeze 0 0
 
+* TRIM 1000, UNTRIMMED
+Vtrim3 trim3 0 {vddd}
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+
 * INPUT, 500 OHM PER SIDE
 Bsrcp srcp 0 V={vdd/2 + v(amp)/4*sin(2*pi*71e6*time)}
 Bsrcn srcn 0 V={vdd/2 - v(amp)/4*sin(2*pi*71e6*time)}
@@ -25,7 +31,7 @@ Rsp srcp inp 500
 Rsn srcn inn 500
 
 * MACRO AND LOADS
-Xdut vdd vddd 0 inp inn outp outn iref vref clk pd freeze ready gain3 gain2 gain1 gain0 mintide
+Xdut vdd vddd 0 inp inn outp outn iref vref clk pd freeze ready gain3 gain2 gain1 gain0 trim3 trim2 trim1 trim0 mintide
 Cop outp 0 150f
 Con outn 0 150f
 Crdy ready 0 50f

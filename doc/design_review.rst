@@ -314,6 +314,7 @@ done and the run that covers it.
        refuses a fault on a row that already fails.
      - major
      - The planted fault is a ladder unit drawn ten times too long, a block
-       simulated from its schematic, aimed at sweep_high, which it passes
-       without the fault.
+       simulated from its schematic, aimed at sweep_typical_high, the sweep
+       at the typical corner with nominal devices, which it passes without the
+       fault. Aimed at sweep_high it reran the sweep eight times.
      - tests/faults/ladder_unit_length.patch on the sweep bench

@@ -99,8 +99,17 @@ Xin vdd 0 inp inn gp gn ib_input en hr input_bias
     if with_core:
         parts.append("""
 * GAIN STAGE
+* vsw from switch_gate at trim 1000, the d gates through degeneration_driver
+* on vsw and k through switch_driver on VDD, as the macro drives them
 Iib_core 0 ib_core 10u
-Xcore vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en pga_core
+Iib_switch_gate 0 ib_switch_gate 10u
+Venb enb 0 0
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low trim_low 0 0
+Xgate vdd 0 hr ib_switch_gate en enb trim_high trim_low trim_low trim_low trim_low trim_high trim_high trim_high vsw switch_gate
+Xcore vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en vsw pga_core
+Xdrvd vsw 0 d0 d1 d2 sd0 sd1 sd2 degeneration_driver
+Xdrvk vdd 0 k sk skb switch_driver
 Cop outp 0 150f
 Con outn 0 150f
 """)
@@ -134,11 +143,10 @@ Rsn sn inn 500 noisy=0
 
 * GAIN CODE
 .param k=0 d0=0 d1=0 d2=0
-Vsd0 sd0 0 {{d0*vdd}}
-Vsd1 sd1 0 {{d1*vdd}}
-Vsd2 sd2 0 {{d2*vdd}}
-Vsk sk 0 {{k*vdd}}
-Vskb skb 0 {{(1-k)*vdd}}
+Vd0 d0 0 {{d0*vdd}}
+Vd1 d1 0 {{d1*vdd}}
+Vd2 d2 0 {{d2*vdd}}
+Vk k 0 {{k*vdd}}
 
 .control
 save outp outn gp gn

@@ -6,13 +6,15 @@
 .include ref_mux.spice
 .include level_down.spice
 .include level_up.spice
+.include switch_gate.spice
 .include sequencer.spice
 
-.subckt mintide vdd vddd vss inp inn outp outn iref vref clk pd freeze ready gain3 gain2 gain1 gain0
+.subckt mintide vdd vddd vss inp inn outp outn iref vref clk pd freeze ready gain3 gain2 gain1 gain0 trim3 trim2 trim1 trim0
 
 * BIAS AND SIGNAL PATH
 Xbias vdd vss iref en enb clearb ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 ib_switch_gate bias
-Xpga vdd vss vdd inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en hr pga
+Xpga vdd vss vsw inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en hr pga
+Xgate vdd vss hr ib_switch_gate en enb t3 t2 t1 t0 t3b t2b t1b t0b vsw switch_gate
 Xdetector vdd vss gp gn vhold clear ib_detector en detector
 
 * THRESHOLDS AND COMPARATORS
@@ -35,4 +37,10 @@ Xup_k vdd vddd vss gain3 k kb level_up
 Xup_d2 vdd vddd vss gain2 d2 d2b level_up
 Xup_d1 vdd vddd vss gain1 d1 d1b level_up
 Xup_d0 vdd vddd vss gain0 d0 d0b level_up
+
+* TRIM, STATIC
+Xup_t3 vdd vddd vss trim3 t3 t3b level_up
+Xup_t2 vdd vddd vss trim2 t2 t2b level_up
+Xup_t1 vdd vddd vss trim1 t1 t1b level_up
+Xup_t0 vdd vddd vss trim0 t0 t0b level_up
 .ends
