@@ -156,6 +156,7 @@ the wall time was taken, the table says so. The detector deck as used is
 | sweep bench, one sample | fast_hot | 285 s | |
 | logic bench and reset test | none | 7 s | |
 | flow, 2 cores | none | 70 s | |
+| switch_gate block bench (16 codes by DC sweep, 3 codes of AC, 2 us transient) | slow_cold | 24 s | |
 
 The four model runs add about 52 CPU minutes, the eight sweep runs about 38
 and the planted ladder fault's eight sweep runs about 38 more. The model
