@@ -1,6 +1,7 @@
 Gain stage: output common-mode step when the three degeneration switches change together, 71 MHz input, through their drivers
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
+.include ../spice/switch_gate.spice
 .include ../spice/degeneration_driver.spice
 
 * SUPPLIES AND BIAS
@@ -9,6 +10,13 @@ Vddi vddi 0 {vdd}
 Ven en 0 {vdd}
 Ibias1 0 ibi 10u
 Ibias2 0 ibp 10u
+Ibias3 0 ibs 10u
+Venb enb 0 0
+
+* SWITCH GATE, TRIM 1000
+Vtrim_high thigh 0 {vdd}
+Vtrim_low tlow 0 0
+Xsg vdd 0 hr ibs en enb thigh tlow tlow tlow tlow thigh thigh thigh vsw switch_gate
 
 * 0.4 VPP AT 71 MHZ, 500 OHM A SIDE
 Vsp sp 0 dc 0 sin(0 0.1 71Meg)
@@ -20,13 +28,13 @@ Rsn sn inn 500
 Xin vddi 0 inp inn gp gn ibi en hr input_bias
 Cdp gp 0 150f $ detector input
 Cdn gn 0 150f
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vsw pga_core
 Clp outp 0 150f
 Cln outn 0 150f
 
 * GAIN CODE 0 TO 6 AT 300 NS AND BACK AT 700 NS
 Vd din 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
-Xdrv vdd 0 din din din sd0 sd1 sd2 degeneration_driver
+Xdrv vsw 0 din din din sd0 sd1 sd2 degeneration_driver
 Vsk sk 0 0
 Vskb skb 0 {vdd}
 

@@ -28,7 +28,7 @@ Rsn sn inn 500
 Xin vddi 0 inp inn gp gn ibi en hr input_bias
 Cdp gp 0 150f $ detector input
 Cdn gn 0 150f
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vdd pga_core
 Clp outp 0 150f
 Cln outn 0 150f
 

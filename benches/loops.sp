@@ -37,7 +37,7 @@ Vclear clear 0 0
 Rsp inp 0 500
 Rsn inn 0 500
 Xin vdd 0 inp inn gp gn ibi en hr input_bias
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vdd pga_core
 Xdet vdd 0 gp gn vhold clear ibd en detector
 Clp outp 0 150f
 Cln outn 0 150f

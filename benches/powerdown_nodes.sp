@@ -26,7 +26,7 @@ Rbias_core vbench ib_core 1g
 Rsp inp 0 500
 Rsn inn 0 500
 Xin vdd 0 inp inn gp gn ib_in en hr input_bias
-Xcore vdd 0 gp gn outp outn 0 0 0 0 vdd ib_core en pga_core
+Xcore vdd 0 gp gn outp outn 0 0 0 0 vdd ib_core en 0 pga_core
 
 * DETECTOR, LADDER AND COMPARATORS AS IN THE MACRO
 Xdet vdd 0 gp gn vhold clear ib_det en detector

@@ -55,18 +55,18 @@ set devices {
     XM1N   nmos  200   0.5   2 10 {yn gn xn}
     XM2N   nmos  25    0.5   2 10 {xn yn vss}
 
-    XRD0A  rppd  2     18.63 - 1  {xp d0a}
-    XMD0   nmos  80    0.5   4 2  {d0a vdd d0b}
-    XRD0B  rppd  2     18.63 - 1  {d0b xn}
-    XRD1A  rppd  2     14.18 - 1  {xp d1a}
-    XMD1   nmos  80    0.5   4 2  {d1a sd0 d1b}
-    XRD1B  rppd  2     14.18 - 1  {d1b xn}
-    XRD2A  rppd  4     13.50 - 1  {xp d2a}
-    XMD2   nmos  160   0.5   4 2  {d2a sd1 d2b}
-    XRD2B  rppd  4     13.50 - 1  {d2b xn}
-    XRD3A  rppd  8     12.68 - 1  {xp d3a}
-    XMD3   nmos  320   0.5   8 2  {d3a sd2 d3b}
-    XRD3B  rppd  8     12.68 - 1  {d3b xn}
+    XRD0A  rppd  2     14.2  - 1  {xp d0a}
+    XMD0   nmos  3.6   0.5   2 2  {d0a vsw d0b}
+    XRD0B  rppd  2     14.2  - 1  {d0b xn}
+    XRD1A  rppd  2     10.36 - 1  {xp d1a}
+    XMD1   nmos  4.88  0.5   2 2  {d1a sd0 d1b}
+    XRD1B  rppd  2     10.36 - 1  {d1b xn}
+    XRD2A  rppd  4     10.17 - 1  {xp d2a}
+    XMD2   nmos  9.96  0.5   2 2  {d2a sd1 d2b}
+    XRD2B  rppd  4     10.17 - 1  {d2b xn}
+    XRD3A  rppd  8     9.37  - 1  {xp d3a}
+    XMD3   nmos  21.6  0.5   4 2  {d3a sd2 d3b}
+    XRD3B  rppd  8     9.37  - 1  {d3b xn}
 
     XMW1   nmos  2     0.5   2 1  {vcn sk vck}
     XMW2   nmos  2     0.5   2 1  {vck skb vss}
@@ -151,7 +151,7 @@ set rows {
     {XCR XCC XCP1}
 }
 
-set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en}
+set ports {vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en vsw}
 set power {vdd vss}
 set signals {yp yn xp xn outp outn gp gn}   ;# pairs, nearest their pins
 set halves {yp yn xp xn outp outn gp gn dfp dfn dsp dsn dkp dkn sip sin pcp pcn rsp rsn rkp rkn

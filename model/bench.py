@@ -100,7 +100,7 @@ Xin vdd 0 inp inn gp gn ib_input en hr input_bias
         parts.append("""
 * GAIN STAGE
 Iib_core 0 ib_core 10u
-Xcore vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en pga_core
+Xcore vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en vdd pga_core
 Cop outp 0 150f
 Con outn 0 150f
 """)

@@ -1,6 +1,6 @@
 * Programmable gain stage: FVF pair, switched degeneration, output mirror, CMFB
 
-.subckt pga_core vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en
+.subckt pga_core vdd vss gp gn outp outn sd0 sd1 sd2 sk skb ibias en vsw
 
 * POWER-DOWN
 XPI enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ enb, gate loads only
@@ -64,24 +64,24 @@ XM2N xn yn vss vss sg13_hv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32
 
 * DEGENERATION ARRAY
 * Each branch is two rppd halves around its switch, and the fixed R0 has an
-* always-on copy of the smallest switch. Every switch has 40 um of width per um
-* of its resistor's width, so its on-resistance is near 0.6% of the branch at
-* typical. At an eighth of this width XMD0 was 180 Ohm at typical and 309 Ohm
-* at slow_hot, which took 0.33 dB off code 0 when hot. The halves are set so
-* that each code's spread over the corners and crossings is centred on its
+* always-on switch. Every gate is at vsw when on. switch_gate holds a replica
+* switch at 0.4 of a replica rppd with the same width times resistance, and
+* every switch here is 0.5 um long at 13.5 um*kOhm over its branch (both
+* halves, typical), so each branch is R (1 + f) and tracks rppd over the
+* corners. The halves centre each code's spread over the four corners on its
 * nominal gain at 71 MHz from the source on the extracted layout.
-XRD0A xp d0a vss rppd w=2u l=18.63u b=0 $ R0 half, 2.45 kOhm
-XMD0 d0a vdd d0b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.5% of R0
-XRD0B d0b xn vss rppd w=2u l=18.63u b=0 $ R0 half
-XRD1A xp d1a vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
-XMD1 d1a sd0 d1b vss sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 23 Ohm, 0.6% of the branch
-XRD1B d1b xn vss rppd w=2u l=14.18u b=0 $ 1.87 kOhm
-XRD2A xp d2a vss rppd w=4u l=13.50u b=0 $ 893 Ohm
-XMD2 d2a sd1 d2b vss sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ 11 Ohm, 0.6% of the branch
-XRD2B d2b xn vss rppd w=4u l=13.50u b=0 $ 893 Ohm
-XRD3A xp d3a vss rppd w=8u l=12.68u b=0 $ 421 Ohm
-XMD3 d3a sd2 d3b vss sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u $ 5.6 Ohm, 0.7% of the branch
-XRD3B d3b xn vss rppd w=8u l=12.68u b=0 $ 421 Ohm
+XRD0A xp d0a vss rppd w=2u l=14.2u b=0 $ R0 half, 1.88 kOhm
+XMD0 d0a vsw d0b vss sg13_hv_nmos w=3.6u l=0.5u ng=4 as=0.954p ad=0.684p ps=7.52u pd=5.12u $ 13.5 um*kOhm over R0, 3.75 kOhm
+XRD0B d0b xn vss rppd w=2u l=14.2u b=0 $ R0 half
+XRD1A xp d1a vss rppd w=2u l=10.36u b=0 $ 1.38 kOhm
+XMD1 d1a sd0 d1b vss sg13_hv_nmos w=4.88u l=0.5u ng=4 as=1.293p ad=0.9272p ps=9.44u pd=6.4u $ 13.5 um*kOhm over the branch
+XRD1B d1b xn vss rppd w=2u l=10.36u b=0 $ 1.38 kOhm
+XRD2A xp d2a vss rppd w=4u l=10.17u b=0 $ 678 Ohm
+XMD2 d2a sd1 d2b vss sg13_hv_nmos w=9.96u l=0.5u ng=4 as=2.639p ad=1.892p ps=17.06u pd=11.48u $ as XMD1
+XRD2B d2b xn vss rppd w=4u l=10.17u b=0 $ 678 Ohm
+XRD3A xp d3a vss rppd w=8u l=9.37u b=0 $ 313 Ohm
+XMD3 d3a sd2 d3b vss sg13_hv_nmos w=21.6u l=0.5u ng=8 as=4.914p ad=4.104p ps=30.64u pd=24.64u $ as XMD1
+XRD3B d3b xn vss rppd w=8u l=9.37u b=0 $ 313 Ohm
 
 * OUTPUT MIRROR
 * Five fixed units and 2.08 switched at their cascode gates, with a complement
