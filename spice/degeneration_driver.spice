@@ -1,5 +1,9 @@
 .subckt degeneration_driver vsw vss d0 d1 d2 sd0 sd1 sd2
 
+* The output devices are long, so that each gate reaches vsw with a soft
+* tail and the channel charge leaves the midpoints more slowly. The lengths
+* scale down with the switch width, to keep the three edges alike.
+
 * BIT 0
 XPA0 da0 d0 vsw vsw sg13_hv_pmos w=2u l=0.45u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XNA0 da0 d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u

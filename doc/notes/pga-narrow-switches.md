@@ -137,4 +137,7 @@ noise stay near half a CPU minute.
   decks tie pga_core's vsw to VDD and drive the gates from VDD, as the macro
   does today; powerdown_nodes ties it to VSS, as switch_gate does in
   power-down.
+- The edge times of the adopted driver were not measured. They lie between
+  those of the two scratch drivers above, which were at most 37 ns (10 to
+  90%) at slow_hot, so the 30 ns limit is not shown.
 - No run at the crossings or with mismatch.
