@@ -140,4 +140,9 @@ noise stay near half a CPU minute.
 - The edge times of the adopted driver were not measured. They lie between
   those of the two scratch drivers above, which were at most 37 ns (10 to
   90%) at slow_hot, so the 30 ns limit is not shown.
+- switch_gate is not final. Every figure here is from the revision on which
+  the halves were set. A later revision, with the same 13.5 um*kOhm, gives
+  vsw 1.769 V at slow_cold instead of 1.706 V, and the same gain command then
+  puts code 7 at 21.79 dB there (1.33 dB over the four corners, 0.79 dB from
+  nominal at worst), so the halves must be set again on the final switch_gate.
 - No run at the crossings or with mismatch.
