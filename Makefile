@@ -128,7 +128,7 @@ blocks: rtl
 
 # Runs outside CI, recorded in doc/notes/corner-crossings.md and doc/notes/mismatch.md
 CROSSINGS := slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
-CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_mismatch gain noise loops levels_ends step_up
+CROSSING_BENCHES := bias_lines shifters ladder_taps comparator_trip ref_mux_select detector_mismatch switch_gate gain noise loops levels_ends step_up
 JOBS ?= 5
 
 crossings: rtl layout
@@ -139,6 +139,7 @@ mismatch: rtl layout
 	$(SIGNOFF) sim signoff/mintide.toml levels_ends -j $(JOBS) --corner typical,slow_cold,slow_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/levels_ends | tee $(BUILD)/mismatch_levels_ends.log
 	$(SIGNOFF) sim benches/blocks.toml comparator_offset -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 2 --seed 1 --out $(BUILD)/mismatch/comparator | tee $(BUILD)/mismatch_comparator.log
 	$(SIGNOFF) sim benches/blocks.toml detector_mismatch -j $(JOBS) --corner typical,slow_cold,slow_hot,fast_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/detector | tee $(BUILD)/mismatch_detector.log
+	$(SIGNOFF) sim signoff/mintide.toml switch_gate -j $(JOBS) --corner slow_cold,slow_hot --samples 10 --seed 1 --out $(BUILD)/mismatch/switch_gate | tee $(BUILD)/mismatch_switch_gate.log
 
 clean:
 	rm -rf $(BUILD)

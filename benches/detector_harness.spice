@@ -32,6 +32,9 @@ Rsn srcn inn 500
 * clearb high: the core line's start-up boost is off, as after the wake count
 Xbias vsys 0 iref en enb vsys ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 ib_switch_gate bias
 Xin vsys 0 inp inn gp gn ib_input en hr input_bias
+* The gain stage is here as the load on gp and gn. Its gates and vsw are tied
+* to VDD rather than to switch_gate, which leaves that load close to the
+* macro's but not equal to it.
 Xcore vsys 0 gp gn outp outn sd0 sd1 sd2 sk skb ib_core en vsys pga_core
 Cop outp 0 150f
 Con outn 0 150f

@@ -1,6 +1,8 @@
 Gain stage FVF headroom, schematic only (device probes): M1 and M2 Vds above Vdsat, codes 0 and 7
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
+.include ../spice/degeneration_driver.spice
+.include ../spice/switch_gate.spice
 
 * Device probes do not survive extraction, so this bench runs on the schematic
 * and feeds no row. The drive matches the im3 bench.
@@ -13,8 +15,15 @@ Gain stage FVF headroom, schematic only (device probes): M1 and M2 Vds above Vds
 Vdd vdd 0 {vdd}
 Vddi vddi 0 {vdd}
 Ven en 0 {vdd}
+Venb enb 0 0
 Ibias1 0 ibi 10u
 Ibias2 0 ibp 10u
+Ibias3 0 ibs 10u
+
+* SWITCH GATE, TRIM 1000
+Vtrim_high thigh 0 {vdd}
+Vtrim_low tlow 0 0
+Xsg vdd 0 hr ibs en enb thigh tlow tlow tlow tlow thigh thigh thigh vsw switch_gate
 
 * TWO TONES, 500 OHM A SIDE
 Vp1 sp mp dc 0 sin(0 {tone/2} 70Meg)
@@ -28,14 +37,13 @@ Rsn sn inn 500
 Xin vddi 0 inp inn gp gn ibi en hr input_bias
 Cdp gp 0 150f $ detector input
 Cdn gn 0 150f
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vdd pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vsw pga_core
 Clp outp 0 150f
 Cln outn 0 150f
 
 * GAIN CODE
-Vsd0 sd0 0 {d*vdd}
-Vsd1 sd1 0 {d*vdd}
-Vsd2 sd2 0 {d*vdd}
+Vd dcode 0 {d*vdd}
+Xdrv vsw 0 dcode dcode dcode sd0 sd1 sd2 degeneration_driver
 Vsk sk 0 {k*vdd}
 Vskb skb 0 {(1-k)*vdd}
 

@@ -46,6 +46,14 @@ Xdrv vsw 0 d0 d1 d2 sd0 sd1 sd2 degeneration_driver
 Vsk sk 0 {k*vdd}
 Vskb skb 0 {(1-k)*vdd}
 
+* STARTING POINT
+* The bias block also rests at zero current, and at typical the gain bench's
+* operating points fell to ngspice's transient fallback without these
+* nodesets. With them its gains moved by less than 1e-6 dB.
+.nodeset v(xbias.vbnc)=1.28 v(iref)=0.9 v(ibs)=0.9 v(hr)=0.5
+.nodeset v(vsw)=1.9 v(xsg.bot)=0.42 v(xsg.of)=0.85 v(xsg.o1)=2.4
+.options rshunt=1e12 itl1=400
+
 .control
 save v(outp) v(outn) v(vsw) i(vdd) i(vddi)
 op

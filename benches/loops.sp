@@ -2,6 +2,8 @@ Gain stage and detector: CMFB, FVF and rectifier loop gain and phase margin, cod
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
 .include ../spice/detector.spice
+.include ../spice/switch_gate.spice
+.include ../spice/degeneration_driver.spice
 
 * Return ratios by Blackman's impedance formula on the unmodified cells. A test
 * current goes into a port node of one copy with the loop intact and of a
@@ -29,7 +31,7 @@ Gain stage and detector: CMFB, FVF and rectifier loop gain and phase margin, cod
 
 .param k=0 d=0 gkill=0 gkill_det=0 gkill_rect=0
 
-.subckt loopstage vdd en sd0 sd1 sd2 sk skb
+.subckt loopstage vdd en sd0 sd1 sd2 sk skb vsw
 Ibias1 0 ibi 10u
 Ibias2 0 ibp 10u
 Ibias3 0 ibd 10u
@@ -37,7 +39,7 @@ Vclear clear 0 0
 Rsp inp 0 500
 Rsn inn 0 500
 Xin vdd 0 inp inn gp gn ibi en hr input_bias
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vdd pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vsw pga_core
 Xdet vdd 0 gp gn vhold clear ibd en detector
 Clp outp 0 150f
 Cln outn 0 150f
@@ -46,43 +48,50 @@ Cln outn 0 150f
 * SUPPLIES AND CODE
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vsd0 sd0 0 {d*vdd}
-Vsd1 sd1 0 {d*vdd}
-Vsd2 sd2 0 {d*vdd}
+Vd dcode 0 {d*vdd}
+Xdrv vsw 0 dcode dcode dcode sd0 sd1 sd2 degeneration_driver
+
+* SWITCH GATE, TRIM 1000
+* One generator serves every copy; it takes hr from the first.
+Ibs 0 ibs 10u
+Venb enb 0 0
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low trim_low 0 0
+Xgate vdd 0 xcc.hr ibs en enb trim_high trim_low trim_low trim_low trim_low trim_high trim_high trim_high vsw switch_gate
 Vsk sk 0 {k*vdd}
 Vskb skb 0 {(1-k)*vdd}
 
 * CMFB, CLOSED AND KILLED
-Xcc vdd en sd0 sd1 sd2 sk skb loopstage
+Xcc vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Icc 0 xcc.xdut.cms dc 0 ac 1
-Xck vdd en sd0 sd1 sd2 sk skb loopstage
+Xck vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Ick 0 xck.xdut.cms dc 0 ac 1
 Cck xck.xdut.vcp 0 1
 
 * GAIN STAGE FVF, CLOSED, KILLED AND GM2
-Xfc vdd en sd0 sd1 sd2 sk skb loopstage
+Xfc vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Ifc 0 xfc.xdut.yp dc 0 ac 1
-Xfk vdd en sd0 sd1 sd2 sk skb loopstage
+Xfk vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Ifk 0 xfk.xdut.yp dc 0 ac 1
 Efk fk1 0 xfk.xdut.yp 0 1
 Cfk fk1 fk2 1
 Rfk fk2 0 1
 Gfk 0 xfk.xdut.xp fk2 0 {gkill}
-Xfm vdd en sd0 sd1 sd2 sk skb loopstage
+Xfm vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Ifm 0 xfm.xdut.yp dc 0 ac 1
 Vfm xfm.xdut.xp fm1 0
 Cfm fm1 0 1
 
 * DETECTOR FVF, CLOSED, KILLED AND GM2
-Xdc vdd en sd0 sd1 sd2 sk skb loopstage
+Xdc vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Idc 0 xdc.xdet.zp dc 0 ac 1
-Xdk vdd en sd0 sd1 sd2 sk skb loopstage
+Xdk vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Idk 0 xdk.xdet.zp dc 0 ac 1
 Edk dk1 0 xdk.xdet.zp 0 1
 Cdk dk1 dk2 1
 Rdk dk2 0 1
 Gdk 0 xdk.xdet.xp dk2 0 {gkill_det}
-Xdm vdd en sd0 sd1 sd2 sk skb loopstage
+Xdm vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Idm 0 xdm.xdet.zp dc 0 ac 1
 Vdm xdm.xdet.xp dm1 0
 Cdm dm1 0 1
@@ -90,9 +99,9 @@ Cdm dm1 0 1
 * RECTIFIER, CLOSED AND KILLED
 * The input PMOS sends gm(v(tail) - v(in)) into gp, so the VCCS returns
 * gm v(in) from tail to gp.
-Xrc vdd en sd0 sd1 sd2 sk skb loopstage
+Xrc vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Irc 0 xrc.xdet.ap dc 0 ac 1
-Xrk vdd en sd0 sd1 sd2 sk skb loopstage
+Xrk vdd en sd0 sd1 sd2 sk skb vsw loopstage
 Irk 0 xrk.xdet.ap dc 0 ac 1
 Erk rk1 0 xrk.xdet.ap 0 1
 Crk rk1 rk2 1

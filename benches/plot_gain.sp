@@ -1,6 +1,8 @@
 Gain stage: gain against frequency from the source, every code, for the datasheet
 .include ../spice/input_bias.spice
 .include ../spice/pga_core.spice
+.include ../spice/degeneration_driver.spice
+.include ../spice/switch_gate.spice
 
 .param k=0 d0=0 d1=0 d2=0
 
@@ -8,8 +10,15 @@ Gain stage: gain against frequency from the source, every code, for the datashee
 Vdd vdd 0 {vdd}
 Vddi vddi 0 {vdd}
 Ven en 0 {vdd}
+Venb enb 0 0
 Ibias1 0 ibi 10u
 Ibias2 0 ibp 10u
+Ibias3 0 ibs 10u
+
+* SWITCH GATE, TRIM 1000
+Vtrim_high thigh 0 {vdd}
+Vtrim_low tlow 0 0
+Xsg vdd 0 hr ibs en enb thigh tlow tlow tlow tlow thigh thigh thigh vsw switch_gate
 
 * SOURCE, 500 OHM A SIDE
 Vsp sp 0 dc 0 ac 0.5
@@ -21,14 +30,15 @@ Rsn sn inn 500
 Xin vddi 0 inp inn gp gn ibi en hr input_bias
 Cdp gp 0 150f $ detector input
 Cdn gn 0 150f
-Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vdd pga_core
+Xdut vdd 0 gp gn outp outn sd0 sd1 sd2 sk skb ibp en vsw pga_core
 Clp outp 0 150f
 Cln outn 0 150f
 
 * GAIN CODE
-Vsd0 sd0 0 {d0*vdd}
-Vsd1 sd1 0 {d1*vdd}
-Vsd2 sd2 0 {d2*vdd}
+Vd0 d0 0 {d0*vdd}
+Vd1 d1 0 {d1*vdd}
+Vd2 d2 0 {d2*vdd}
+Xdrv vsw 0 d0 d1 d2 sd0 sd1 sd2 degeneration_driver
 Vsk sk 0 {k*vdd}
 Vskb skb 0 {(1-k)*vdd}
 

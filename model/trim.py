@@ -66,6 +66,11 @@ Vt3b t3b 0 {(1-t3)*vdd}
 Vt2b t2b 0 {(1-t2)*vdd}
 Vt1b t1b 0 {(1-t1)*vdd}
 Vt0b t0b 0 {(1-t0)*vdd}
+
+* STARTING POINT
+* Without these some operating points fell to ngspice's transient fallback.
+.nodeset v(vsw)=1.9 v(xgate.bot)=0.42 v(xgate.of)=0.85 v(xgate.o1)=2.4 v(hr)=0.5
+.options rshunt=1e12 itl1=400
 """
 
 

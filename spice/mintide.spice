@@ -14,7 +14,7 @@
 * BIAS AND SIGNAL PATH
 Xbias vdd vss iref en enb clearb ib_input ib_core ib_detector ib_c0 ib_c1 ib_c2 ib_c3 ib_switch_gate bias
 Xpga vdd vss vsw inp inn gp gn outp outn k d2 d1 d0 ib_input ib_core en hr pga
-Xgate vdd vss hr ib_switch_gate en enb t3 t2 t1 t0 t3b t2b t1b t0b vsw switch_gate
+Xgate vdd vss hr ib_switch_gate en enb tr3 tr2 tr1 tr0 tr3b tr2b tr1b tr0b vsw switch_gate
 Xdetector vdd vss gp gn vhold clear ib_detector en detector
 
 * THRESHOLDS AND COMPARATORS
@@ -39,8 +39,8 @@ Xup_d1 vdd vddd vss gain1 d1 d1b level_up
 Xup_d0 vdd vddd vss gain0 d0 d0b level_up
 
 * TRIM, STATIC
-Xup_t3 vdd vddd vss trim3 t3 t3b level_up
-Xup_t2 vdd vddd vss trim2 t2 t2b level_up
-Xup_t1 vdd vddd vss trim1 t1 t1b level_up
-Xup_t0 vdd vddd vss trim0 t0 t0b level_up
+Xup_tr3 vdd vddd vss trim3 tr3 tr3b level_up
+Xup_tr2 vdd vddd vss trim2 tr2 tr2b level_up
+Xup_tr1 vdd vddd vss trim1 tr1 tr1b level_up
+Xup_tr0 vdd vddd vss trim0 tr0 tr0b level_up
 .ends
