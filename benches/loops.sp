@@ -108,6 +108,13 @@ Crk rk1 rk2 1
 Rrk rk2 0 1
 Grk xrk.xdet.xrp.tail xrk.xdet.xrp.gp rk2 0 {gkill_rect}
 
+* STARTING POINT
+* At slow_cold the operating points of the ten copies did not converge within
+* the bench's 30 minutes without these nodesets; with them the run takes
+* about 4 CPU minutes there.
+.nodeset v(vsw)=1.9 v(xgate.bot)=0.42 v(xgate.of)=0.85 v(xgate.o1)=2.4 v(xcc.hr)=0.5
+.options rshunt=1e12 itl1=400
+
 .control
 op
 let gq1 = @n.xrk.xdet.xrp.xq1.nsg13_hv_pmos[gm]

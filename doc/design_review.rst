@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before any circuit work, by
 working concrete cases through it at the worst corner. A second reading later
 added cases C1 to C4, a review of the first whole circuit added F1 to F7,
-the drawn core F8 and F9, its review F10 to F12, and the review of the
-model's plan M1 to M5. Each row gives the failing case, its severity, what was
-done and the run that covers it.
+the drawn core F8 and F9, its review F10 to F12, the review of the
+model's plan M1 to M5, the review of the landed model Q3, and the review of
+the switch-gate plan P1 to P5. Each row gives the failing case, its
+severity, what was done and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +319,58 @@ done and the run that covers it.
        at the typical corner with nominal devices, which it passes without the
        fault. Aimed at sweep_high it reran the sweep eight times.
      - tests/faults/ladder_unit_length.patch on the sweep bench
+   * - Q3
+     - The gain, noise and IM3 benches and the model's block decks biased
+       the blocks with ideal 10 uA sources, while the bias block gives 9.48
+       to 9.75 uA a line.
+     - minor
+     - gain, noise and im3 take their lines from the bias block, with
+       nodesets that keep their operating points off ngspice's transient
+       fallback. A scratch copy of the gain and noise decks with ideal
+       sources moved every gain by 0.04 dB or less and noise by 0.02
+       nV/rtHz or less (note on the narrow degeneration switches). The
+       model's decks and the trim bench keep ideal lines, which the same
+       comparison covers for gain; IM3 was not run with ideal sources.
+     - gain, noise and im3 rows
+   * - P1
+     - The replica saw 8 mV, so amplifier offset moved f by about 1 dB; the
+       replica's source at hr would load a 73 kOhm node.
+     - blocking
+     - switch_gate puts 0.43 V across its replica resistor and compares the
+       stack's top node with a tap of a 150-unit leg, with the stack's
+       midpoint held at hr by a follower whose inputs are gates. The
+       error amplifier is compensated at its internal node and drives a
+       PMOS output into 5 pF. 3 sigma of the replica's own ratio is 0.052
+       dB at slow_cold and 0.053 dB at slow_hot (ten samples), just over
+       the 0.05 dB aimed at. vsw settles in 400 to 630 ns, after
+       hold_clear falls, and the droop at 0000 to 0111 is above 0.05 dB;
+       both stay pending.
+     - switch_gate bench and its rows; make mismatch; wake and step rows
+   * - P2
+     - One vsw pin fed switch_driver (k) and degeneration_driver, so the
+       output mirror's pass devices would starve at a low vsw.
+     - blocking
+     - pga takes degeneration_driver and R0's switch onto vsw and keeps
+       switch_driver on VDD. The rows at both trim ends at slow_cold that
+       print the pass devices' overdrive are not built.
+     - gain, step and wake rows at TRIM 1000; pending list
+   * - P3
+     - The worst headroom for vsw is hot; a twenty-fold shrink would need
+       vsw near 3.6 V there.
+     - blocking
+     - Every degeneration switch is 0.5 um long with its width times its
+       branch's rppd at 13.5 um*kOhm (R0's switch 3.6 um, 15 to 22 times
+       narrower). vsw stays at or below 2.64 V at ss, 125 C, 3.0 V with
+       best-case passives. The least overdrive at slow_cold is 0.32 V
+       against 0.4 V, since both cannot hold with one size.
+     - vsw_headroom and switch_overdrive rows; switch_gate bench at
+       slow_hot_bcs (make crossings)
+   * - P5
+     - CI took 233 to 258 CPU minutes against 180.
+     - major
+     - The planted ladder fault is aimed at a one-run sweep row at the
+       typical corner in place of the eight-run sweep rows, .ci/run prints
+       its own wall and CPU minutes, and the note on run times keeps a
+       ledger of every run's CPU from a clean-clone run. ci_cpu stays
+       pending with its figures.
+     - clean-clone .ci/run; note on run times

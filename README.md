@@ -17,15 +17,24 @@ AC-coupled inputs, a common-mode loop, a clocked wake-up and a power-down.
 
 ```
  INP/INN -- Cc --+---- pga: FVF pair -- degeneration -- mirror 5:5 or 7:5 -- RL --+-- OUTP/OUTN
-                 |                        ^ d2 d1 d0                ^ k     CMFB -+
-          input_bias (replica)           |                         |
+                 |                        ^ d2 d1 d0 (on vsw)       ^ k     CMFB -+
+          input_bias (replica, hr)       |                         |
                  +-- detector: FVF pair -- rectifier -- Chold || Rhold -- filter -- vhold
                                                                             |
  VREF -- ladder (7 taps) ---------------- comparators h0 h1 h2, h3 via ref_mux
                                                                             | level_down
  CLK PD FREEZE -- sequencer (VDDD): wake-up count, code register -- GAIN[3:0] -- level_up
+ TRIM[3:0] -- level_up -- switch_gate (replica of the degeneration switches, hr) -- vsw
  IREF -- bias (cascode distribution, power-down switches)
 ```
+
+Every degeneration switch, R0's always-on one included, takes its gate from
+vsw. switch_gate sets vsw so that a replica switch is a fixed fraction f
+(0.40 at TRIM 1000) of a replica rppd resistor, and every switch is sized at
+the same fraction of its own branch, so the switches are narrow and follow
+rppd over the corners. TRIM[3:0] is a static input on VDDD that moves f in
+sixteen steps; 1000 is untrimmed, and every row of the specification is
+judged there.
 
 ## Results
 

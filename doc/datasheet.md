@@ -28,6 +28,7 @@ clocked wake-up and a power-down.
  VREF -- ladder (7 taps) --------------------------------------------------- comparators h0 h1 h2, h3 via reference mux
                                                                              | level shifters
  CLK PD FREEZE -- sequencer (VDDD): wake-up count, code register ----------- GAIN[3:0] -- level shifters -- d2 d1 d0, k
+ TRIM[3:0] -- level shifters -- switch-gate generator (replica switch and rppd, hr) -- vsw to the d drivers and R0's switch
  IREF -- bias (cascode distribution, power-down switches)
 ```
 
@@ -43,6 +44,11 @@ clocked wake-up and a power-down.
   the band that the d bits select.
 - The inputs are AC-coupled (8 pF per side), and their common mode is set by
   a replica of one follower half.
+- Every degeneration switch takes its gate from vsw, which the switch-gate
+  generator sets so that a replica switch is a fixed fraction f of a replica
+  rppd resistor (0.40 at TRIM 1000). Each switch is sized at the same
+  fraction of its own branch, so each branch is R (1 + f) and follows rppd
+  over the corners. TRIM[3:0] moves f in sixteen steps.
 
 ## Pins
 
@@ -60,6 +66,7 @@ clocked wake-up and a power-down.
 | FREEZE | input | VDDD | high holds the present gain code, synchronous to CLK |
 | READY | output | VDDD | high once the output is valid |
 | GAIN[3:0] | output | VDDD | applied code {k, d2, d1, d0}, reset code 0000 (0 dB) |
+| TRIM[3:0] | input | VDDD, static | switch-gate trim, 1000 = untrimmed; set while PD is high |
 
 ## Gain codes
 

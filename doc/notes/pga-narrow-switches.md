@@ -102,9 +102,12 @@ bench also runs the 0.4 Vpp rows):
 At 0.4 Vpp the worst code 0 figure is 0.7 dB better than before (-56.1 dBc)
 and the worst code 7 figure 2.0 dB better (-62.9 dBc). `signoff run
 signoff/pga_core.toml` ends SIGNOFF PASS (DRC, LVS, bandwidth, the layout
-fault). It notes that at typical the gain bench reached some operating points
-only through ngspice's transient fallback, which the same deck with ideal
-bias and vsw did not need.
+fault). The gain bench at typical first reached some operating points only
+through ngspice's transient fallback, because the bias block also rests at
+zero current. gain, noise and im3 now give ngspice starting values for the
+bias block and the loop, a 1 TOhm shunt on every node and more iterations, as
+the switch_gate bench does, and the gain bench at typical then gave the same
+gains within 1e-6 dB with no fallback.
 
 With the bias block in place of the ideal 10 uA sources on pga_core and
 input_bias (a scratch copy of each deck, same corners), every code's gain
@@ -128,21 +131,35 @@ minutes for its two runs before, and 18.6 now with the bias block and
 switch_gate in the deck, far over the aim of 2 CPU minutes a corner. gain and
 noise stay near half a CPU minute.
 
+## Trim reaches code 0 weakly
+
+The trim bench (`python3 model/trim.py` through the sign-off, row trim_range)
+moves code 7 by 0.42 to 0.46 dB each way over the sixteen trim codes, but
+code 0 by only 0.09 to 0.15 dB. At slow_hot vsw goes from 2.36 to 1.93 V over
+the trim, which by the replica's own law moves R0's switch from about 1.2 to
+2.1 kOhm, and should move code 0 by about 1.3 dB. The cause is the cascode
+bias network: XRCB and XRCB2 (654 Ohm each) join R0's two midpoints through
+ncb, so about 1.3 kOhm lies across R0's switch. With the wide switch (23 Ohm)
+this shunt did nothing. Now it carries most of R0's signal, R0 no longer
+follows f, and the trim and the untrimmed centring of code 0 both suffer. The
+mend is to take the cascode bias from the midpoints through resistors well
+above R0's switch (or from X itself), then set the halves again. It was not
+made in this cut, and trim_range, untrimmed_gain_error and
+trimmed_gain_error stay on the pending list.
+
 ## Not done
 
-- The whole macro (spice/mintide.spice) still ties pga's vsw pin to VDD, so
-  every degeneration switch there is far below 0.4 of its branch and the
-  codes read high until switch_gate is placed in the macro.
-- loops, fvf_margins, plot_gain, the detector harness and the model's block
-  decks tie pga_core's vsw to VDD and drive the gates from VDD, as the macro
-  does today; powerdown_nodes ties it to VSS, as switch_gate does in
-  power-down.
+- The halves were set on an earlier revision of switch_gate. With the final
+  revision code 7 reads up to 21.79 dB at slow_cold, so the halves must be
+  set again once R0's shunt is mended.
+- The detector harness (detector_transfer and detector_mismatch) still ties
+  pga_core's vsw to VDD and drives the gates from VDD, since there the gain
+  stage is only the load on gp and gn. powerdown_nodes ties vsw to VSS, as
+  switch_gate does in power-down. Every other deck with pga_core takes vsw
+  from switch_gate at TRIM 1000.
 - The edge times of the adopted driver were not measured. They lie between
   those of the two scratch drivers above, which were at most 37 ns (10 to
   90%) at slow_hot, so the 30 ns limit is not shown.
-- switch_gate is not final. Every figure here is from the revision on which
-  the halves were set. A later revision, with the same 13.5 um*kOhm, gives
-  vsw 1.769 V at slow_cold instead of 1.706 V, and the same gain command then
-  puts code 7 at 21.79 dB there (1.33 dB over the four corners, 0.79 dB from
-  nominal at worst), so the halves must be set again on the final switch_gate.
+- Half-width dummy switches on the complement gate were not tried, because
+  they need the driver's complement outputs on three more pins of pga_core.
 - No run at the crossings or with mismatch.

@@ -66,7 +66,7 @@ Two limits of the rule showed up on the way:
 
 ## Bench
 
-benches/switch_gate.sp (`switch_gate` in benches/blocks.toml) runs the block
+benches/switch_gate.sp (`switch_gate` in signoff/mintide.toml) runs the block
 with the real bias block (IREF 20 uA, line o7 into ibias) and input_bias (500
 Ohm a side) for hr. vsw feeds one degeneration_driver whose d inputs step from
 0000 to 0111 at 1.5 us, driving NMOS gates of 5.06, 10.5 and 22.5 um, and R0's
@@ -86,7 +86,7 @@ as f_replica. The gain shift of each code is 20 log10((1 + f(1000))/(1 + f)).
   ratio, 20 log10((1 + f_peak)/(1 + f_before)).
 
 The bench takes 24.2 s of user and 0.5 s of system CPU at slow_cold
-(`/usr/bin/time -f '%U %S %e' signoff sim benches/blocks.toml switch_gate
+(`/usr/bin/time -f '%U %S %e' signoff sim signoff/mintide.toml switch_gate
 --corner slow_cold`).
 
 ## Figures
@@ -153,8 +153,6 @@ and resistor.
 
 - Mismatch at typical and fast_hot, and the other crossings of
   benches/crossings.toml.
-- The whole-macro benches (wake, step_up, step_down, gain) with switch_gate,
-  which is not yet wired into mintide.spice or the pga's own vsw pin.
 - The margin at codes other than 0000, 1000 and 1111.
 - The supply current of the block. By design it is about 210 uA.
 - A layout.
@@ -162,7 +160,7 @@ and resistor.
 ## Planted fault
 
 tests/faults/switch_gate_replica_length.patch draws XRR2 5.195 um long in
-place of 51.95 um. At typical (`signoff sim benches/blocks.toml switch_gate
+place of 51.95 um, and the sign-off aims it at the row vsw_headroom. At typical (`signoff sim benches/blocks.toml switch_gate
 --corner typical` on a patched copy, schematic) f at 1000 falls from 0.393 to
 0.218, trim_range_low_db from 0.610 to 0.387 and trim_range_high_db from 0.565
 to 0.371, and vsw_max_v rises from 1.971 to 2.723 V. The trim ranges fall
@@ -170,6 +168,17 @@ below 0.5 dB at typical, slow_cold and slow_hot alike. At slow_hot vsw reaches
 2.974 V and the loop is held at the rail on code 0000.
 
 ## Design failures
+
+- In the whole macro the power-down current at 125 C rose from 0.03 uA to
+  366 uA (power bench, typical corner at 125 C). The amplifier's and the
+  follower's tails were pulled to VDD in power-down while their pairs' gates
+  sat near VSS and their loads were pulled to VSS, so every pair conducted
+  from VDD to VSS through the pull-ups. The tails now go to VSS, which puts
+  the pairs off, and the power bench at typical and 125 C gives 0.028 uA.
+- With the tails at VSS, the macro's power-down operating point at typical
+  found no solution, not even through ngspice's transient fallback: the
+  bridge's top node hung on 150 resistors at zero current. An NMOS now ties
+  top to VSS in power-down, and the operating point converges directly.
 
 - The first amplifier had 16u/16u mirror loads. Their poles sat near 10 MHz,
   close to the loop's crossover, and a step of one code rang at about 2.5 MHz
