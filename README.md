@@ -40,71 +40,89 @@ judged there.
 
 Every figure below comes from the whole sign-off (`signoff run
 signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
-2026-12-24 at commit 3925d03. In that run pga_core is simulated from its
+2026-12-24 at commit 5279296. In that run pga_core is simulated from its
 extracted layout (layout/extract.tcl) and every other block from its
-schematic, so the view column says "extracted core" for the transistor rows.
-The model rows run the real-number model (model/) on figures that its own
-block decks gave at the same corner, with the same extracted core. The worst
-column is the worst over the corners that the row names (typical, slow_cold,
-slow_hot and fast_hot, with two mismatch samples each for the step and sweep
-rows); the range is over the same runs. The run ended SIGNOFF PASS for
-signoff/mintide.toml and for signoff/pga_core.toml, with every planted fault
-caught. `signoff run --release` on both configurations, run afterwards on the
-same clone, also ended SIGNOFF PASS.
+schematic, so the view column says "extracted core" for the transistor rows
+that hold the gain stage and "schematic" for the switch_gate bench, which
+holds no pga_core. The model rows run the real-number model (model/) on
+figures that its own block decks gave at the same corner, with the same
+extracted core. The worst column is the worst over the corners that the row
+names (typical, slow_cold, slow_hot and fast_hot, with two mismatch samples
+each for the step and sweep rows); the range is over the same runs. Every
+row is judged at TRIM 1000. The run ended SIGNOFF PASS for
+signoff/pga_core.toml and SIGNOFF OPEN for signoff/mintide.toml: every row
+of the specification is met, and the project's own rows marked missed stand
+on the pending list with their figures. Every planted fault was caught (four of four).
 
 | row | limit | worst | where | range | view |
 |---|---|---|---|---|---|
-| step_up_low (Vpp) | at least 0.28 | 0.384 | fast_hot | 0.384 to 0.410 | extracted core |
-| step_up_high (Vpp) | at most 0.56 | 0.411 | slow_cold | 0.386 to 0.411 | extracted core |
-| step_down_low (Vpp) | at least 0.28 | 0.375 | fast_hot | 0.375 to 0.421 | extracted core |
-| step_down_high (Vpp) | at most 0.56 | 0.421 | slow_cold | 0.375 to 0.421 | extracted core |
-| levels_low (Vpp, typical only) | at least 0.28 | 0.340 | typical |  | extracted core |
-| levels_high (Vpp, typical only) | at most 0.56 | 0.414 | typical |  | extracted core |
-| levels_ends_low (Vpp) | at least 0.28 | 0.385 | slow_hot | 0.385 to 0.408 | extracted core |
-| levels_ends_high (Vpp) | at most 0.56 | 0.428 | slow_cold | 0.397 to 0.428 | extracted core |
-| gain_step_min (dB) | at least 2 | 2.75 | slow_hot | 2.75 to 2.93 | extracted core |
-| gain_step_max (dB) | at most 4 | 3.18 | slow_cold | 3.05 to 3.18 | extracted core |
-| bandwidth (MHz) | at least 140 | 164.7 | slow_hot | 164.7 to 191.4 | extracted core |
-| input_noise (nV/rtHz) | at most 10 | 7.34 | slow_hot | 5.41 to 7.34 | extracted core |
-| im3_code0 (dBc) | at most -60 | -68.2 | fast_hot | -81.2 to -68.2 | extracted core |
-| im3_code7 (dBc) | at most -60 | -74.9 | slow_hot | -85.3 to -74.9 | extracted core |
-| im3_full_code0 (dBc, stretch) | at most -60 | -56.1, missed | fast_hot composite_vpp=0.4 | -69.3 to -56.1 | extracted core |
-| im3_full_code7 (dBc, stretch) | at most -60 | -62.9 | slow_hot composite_vpp=0.4 | -73.9 to -62.9 | extracted core |
+| step_up_low (Vpp) | at least 0.28 | 0.394 | slow_hot sample 2 | 0.394 to 0.421 | extracted core |
+| step_up_high (Vpp) | at most 0.56 | 0.422 | slow_cold sample 1 | 0.396 to 0.422 | extracted core |
+| step_down_low (Vpp) | at least 0.28 | 0.377 | slow_hot sample 2 | 0.377 to 0.444 | extracted core |
+| step_down_high (Vpp) | at most 0.56 | 0.444 | slow_cold sample 1 | 0.377 to 0.444 | extracted core |
+| levels_low (Vpp, typical only) | at least 0.28 | 0.344 | typical |  | extracted core |
+| levels_high (Vpp, typical only) | at most 0.56 | 0.415 | typical |  | extracted core |
+| levels_ends_low (Vpp) | at least 0.28 | 0.380 | fast_hot | 0.380 to 0.418 | extracted core |
+| levels_ends_high (Vpp) | at most 0.56 | 0.444 | slow_cold | 0.396 to 0.444 | extracted core |
+| gain_step_min (dB) | at least 2 | 2.75 | fast_hot | 2.75 to 3.01 | extracted core |
+| gain_step_max (dB) | at most 4 | 3.17 | slow_cold | 2.99 to 3.17 | extracted core |
+| bandwidth (MHz) | at least 140 | 163.7 | slow_hot | 163.7 to 189.0 | extracted core |
+| input_noise (nV/rtHz) | at most 10 | 7.41 | slow_hot | 5.29 to 7.41 | extracted core |
+| im3_code0 (dBc) | at most -60 | -68.9 | fast_hot | -81.6 to -68.9 | extracted core |
+| im3_code7 (dBc) | at most -60 | -76.8 | slow_hot | -85.2 to -76.8 | extracted core |
+| im3_full_code0 (dBc, stretch) | at most -60 | -56.8, missed | fast_hot composite_vpp=0.4 | -69.7 to -56.8 | extracted core |
+| im3_full_code7 (dBc, stretch) | at most -60 | -64.9 | slow_hot composite_vpp=0.4 | -74.0 to -64.9 | extracted core |
 | wake_ready (ns) | at most 1000 | 827.3 | slow_hot | 827.1 to 827.3 | extracted core |
-| wake_common_mode (mV) | at most 20 | 12.5 | slow_hot | 0.1 to 12.5 | extracted core |
+| wake_common_mode (mV) | at most 20 | 13.2 | slow_hot | 0.1 to 13.2 | extracted core |
 | wake_reset_code (1 = yes) | at least 1 | 1 | every corner |  | extracted core |
-| active_power (mW, typical only) | at most 9 | 6.78 | typical |  | extracted core |
-| power_down_current (uA, stretch) | at most 1 | 0.063 | fast_hot temp=125 | 0.013 to 0.063 | extracted core |
+| active_power (mW, typical only) | at most 9 | 7.60 | typical |  | extracted core |
+| power_down_current (uA, stretch) | at most 1 | 0.074 | fast_hot temp=125 | 0.015 to 0.074 | extracted core |
 | cmfb_phase_margin (deg) | at least 45 | 65.7 | slow_cold | 65.7 to 73.1 | extracted core |
-| fvf_phase_margin (deg) | at least 45 | 53.7 | slow_cold | 53.7 to 58.3 | extracted core |
-| model_agreement (dB) | at most 0.5 | 0.054 | fast_hot | 0.010 to 0.054 | model and extracted core |
+| fvf_phase_margin (deg) | at least 45 | 59.3 | slow_cold | 59.3 to 66.2 | extracted core |
+| model_agreement (dB) | at most 0.5 | 0.082 | slow_hot | 0.030 to 0.082 | model and extracted core |
 | logic_bench (count) | at most 0 | 0 | Icarus, no corner |  | RTL and model |
 | logic_reset (count) | at most 0 | 0 | Icarus, no corner |  | RTL |
 | flow_violations (count) | at most 0 | 0 | slow and fast Liberty |  | routed sequencer |
 | flow_setup_slack (ns) | at least 0 | 23.8 | slow and fast Liberty, 5 % derate |  | routed sequencer |
 | flow_hold_slack (ns) | at least 0 | 0.101 | slow and fast Liberty, 5 % derate |  | routed sequencer |
-| sweep_low (Vpp) | at least 0.28 | 0.288 | slow_hot | 0.288 to 0.328 | model, block figures with extracted core |
-| sweep_high (Vpp) | at most 0.56 | 0.539 | fast_hot | 0.484 to 0.539 | model, block figures with extracted core |
+| sweep_low (Vpp) | at least 0.28 | 0.286 | slow_hot sample 2 | 0.286 to 0.325 | model, block figures with extracted core |
+| sweep_high (Vpp) | at most 0.56 | 0.534 | slow_cold sample 2 | 0.474 to 0.534 | model, block figures with extracted core |
+| sweep_typical_high (Vpp, typical only) | at most 0.56 | 0.500 | typical |  | model, block figures with extracted core |
+| d_handover_on (mV) | at most 10 | 28.9, missed | slow_hot | 11.0 to 28.9 | extracted core |
+| d_handover_off (mV) | at most 10 | 38.8, missed | slow_hot | 13.2 to 38.8 | extracted core |
+| switch_gate_phase_margin (deg) | at least 45 | 61.9 | slow_cold | 61.9 to 71.4 | schematic |
+| switch_gate_phase_margin_mismatch (deg, two samples at slow_cold and slow_hot) | at least 45 | 60.8 | slow_cold sample 1 | 60.8 to 69.7 | schematic |
+| vsw_headroom (V) | at most 2.7 | 2.36 | slow_hot | 1.88 to 2.36 | schematic |
+| switch_overdrive (V) | at least 0.4 | 0.32, missed | slow_cold | 0.32 to 0.70 | schematic |
+| switch_gate_settling (ns) | at most 250 | 744.3, missed | slow_hot | 476.6 to 744.3 | schematic |
+| switch_gate_droop (dB) | at most 0.05 | 0.17, missed | slow_cold | 0.07 to 0.17 | schematic |
+| untrimmed_gain_error (dB) | at most 0.5 | 0.78, missed | slow_cold | 0.26 to 0.78 | extracted core |
+| trim_range (dB) | at least 0.5 | 0.09, missed | slow_cold | 0.09 to 0.11 | extracted core |
+| trim_step (dB) | at most 0.1 | 0.063 | fast_hot | 0.041 to 0.063 | extracted core |
+| trim_monotonic (1 = yes) | at least 1 | 1 | every corner |  | extracted core |
+| trimmed_gain_error (dB) | at most 0.25 | 0.92, missed | slow_cold | 0.87 to 0.92 | extracted core |
 
-Gain of codes 0 to 7 at 71 MHz from the source, in dB, from the same run's
-gain bench (extracted core):
+Gain of codes 0 to 7 at 71 MHz from the source at TRIM 1000, in dB, from the
+same run's gain bench (extracted core, bias lines from the bias block, vsw
+from switch_gate):
 
-| corner | codes 0 to 7 |
-|---|---|
-| typical | 0.10, 3.11, 6.04, 9.05, 12.22, 15.22, 18.27, 21.27 |
-| slow_cold | 0.29, 3.29, 6.10, 9.10, 12.28, 15.28, 18.44, 21.44 |
-| slow_hot | -0.11, 2.87, 5.62, 8.60, 11.69, 14.66, 17.58, 20.56 |
-| fast_hot | -0.14, 2.87, 5.81, 8.82, 11.87, 14.88, 17.64, 20.65 |
+| corner | vsw (V) | codes 0 to 7 |
+|---|---|---|
+| typical | 1.796 | 0.13, 3.14, 6.18, 9.19, 12.21, 15.22, 18.24, 21.24 |
+| slow_cold | 1.769 | 0.31, 3.32, 6.49, 9.50, 12.63, 15.63, 18.78, 21.79 |
+| slow_hot | 2.082 | -0.23, 2.75, 5.68, 8.67, 11.60, 14.58, 17.49, 20.47 |
+| fast_hot | 1.960 | -0.05, 2.96, 5.84, 8.85, 11.69, 14.70, 17.45, 20.45 |
 
-The sweep bench measured a comparator offset sigma of 1.55 to 2.03 mV over
-its eight samples. The stretch row im3_full_code0 is printed as missed and
-gates nothing (note on IM3 at full swing). signoff/pending lists what is
-still open outside the rows: the output common-mode step at a change of the
-d bits (22 to 44 mV against the wake row's 20 mV), codes 6 and 7 at ss,
--40 C, 3.6 V, and CI's wall time against its 30-minute aim. The datasheet
-(doc/datasheet.md) gives the macro's figures with minimum, typical and
-maximum, and the design notes in doc/notes/ give the figures behind each item
-and each design failure met so far.
+The sweep bench measured a comparator offset sigma of 1.55 to 2.03 mV over its
+eight samples. The stretch row im3_full_code0 is printed as missed and gates
+nothing (note on IM3 at full swing). signoff/pending lists every row that is
+not met yet, with its figures and cause: the output common-mode step at a
+change of the d bits, the switch-gate's overdrive at slow_cold, its settling
+and droop, the trim's reach on code 0 and the gain errors before and after
+a trim, the crossings not yet run again on the narrow switches, and CI's CPU
+and wall time. The datasheet (doc/datasheet.md) gives the macro's figures
+with minimum, typical and maximum, and the design notes in doc/notes/ give
+the figures behind each item and each design failure met so far.
 
 ## Tools
 
@@ -154,9 +172,12 @@ make plots   # the datasheet's curves, simulated into build/plots and drawn into
 crossings of the supply, temperature and passive ranges (benches/crossings.toml),
 and the power-down operating point at ss, -40 C, 3.6 V with ten mismatch
 samples. `make mismatch` runs levels_ends with ten mismatch samples at
-typical, slow_cold and slow_hot, and the comparator and detector mismatch
-benches at every corner. Neither runs in CI. Their results are in
-doc/notes/corner-crossings.md and doc/notes/mismatch.md.
+typical, slow_cold and slow_hot, the comparator and detector mismatch
+benches at every corner, and the switch_gate bench with ten samples at
+slow_cold and slow_hot. Neither runs in CI. Their results are in
+doc/notes/corner-crossings.md, doc/notes/mismatch.md and
+doc/notes/switch-gate.md; the crossings and the mismatch runs of the
+whole macro were not run again on the narrow switches.
 
 `make blocks` runs the block benches that have no row of their own (bias
 start-up, level shifters, ladder taps, comparator trip points, reference

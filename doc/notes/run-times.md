@@ -1,9 +1,168 @@
 # Run times
 
-CI aims at 30 minutes for the whole sign-off. The figures below were measured
-on the 8-core machine that CI runs on, with one ngspice thread a run.
+CI's budget for the whole `.ci/run` on a clean clone is 180 CPU minutes and
+30 minutes of wall time on the 8-core machine, so that a 2-core machine ends
+within CI's 120 minutes. The figures below were measured on the 8-core
+machine that CI runs on, with one ngspice thread a run.
 
-## Benches at the typical corner
+## Ledger of the clean-clone run at 5279296
+
+`.ci/run` on a clean clone at commit 5279296 (2026-12-24, empty HOME, run
+alone) took 66.6 min of wall time and 473.6 CPU minutes, user and system
+of every child, as .ci/run printed them at its end. pga_core.toml ended
+SIGNOFF PASS and mintide.toml SIGNOFF OPEN. For this run only, each ngspice
+process was started through /usr/bin/time by a wrapper on PATH, which wrote
+its user and system seconds into the run's own folder; the wrapper is not
+part of the project and was not used in any other run. The CPU minutes of
+every run of every bench, and of each planted fault's reruns, are below.
+A command bench (model, sweep, trim) runs several ngspice decks, which are
+summed into its run. ngspice accounts for 463.7 of the 473.6 CPU
+minutes; the rest is the builds, the sequencer's logic and flow benches, the
+Python and Icarus parts of the model benches, and the sign-off itself.
+
+| bench | run | CPU (min) |
+|---|---|---|
+| d_handover | fast_hot | 1.51 |
+| d_handover | slow_cold | 1.75 |
+| d_handover | slow_hot | 1.59 |
+| d_handover | typical | 1.35 |
+| d_handover | all 4 runs | **6.2** |
+| gain | fast_hot | 0.42 |
+| gain | slow_cold | 0.51 |
+| gain | slow_hot | 0.38 |
+| gain | typical | 0.42 |
+| gain | all 4 runs | **1.7** |
+| im3 | fast_hot | 8.34 |
+| im3 | fast_hot at 0.4 Vpp | 8.79 |
+| im3 | slow_cold | 7.18 |
+| im3 | slow_cold at 0.4 Vpp | 9.10 |
+| im3 | slow_hot | 7.82 |
+| im3 | slow_hot at 0.4 Vpp | 9.28 |
+| im3 | typical | 7.73 |
+| im3 | typical at 0.4 Vpp | 8.92 |
+| im3 | all 8 runs | **67.2** |
+| levels | typical | 25.81 |
+| levels | all 1 runs | **25.8** |
+| levels_ends | fast_hot | 9.99 |
+| levels_ends | slow_cold | 16.74 |
+| levels_ends | slow_hot | 9.75 |
+| levels_ends | typical | 10.40 |
+| levels_ends | all 4 runs | **46.9** |
+| loops | fast_hot | 3.55 |
+| loops | slow_cold | 5.35 |
+| loops | slow_hot | 3.28 |
+| loops | typical | 4.82 |
+| loops | all 4 runs | **17.0** |
+| model | fast_hot | 13.15 |
+| model | slow_cold | 18.85 |
+| model | slow_hot | 12.01 |
+| model | typical | 13.53 |
+| model | all 4 runs | **57.5** |
+| noise | fast_hot | 0.33 |
+| noise | slow_cold | 0.45 |
+| noise | slow_hot | 0.38 |
+| noise | typical | 0.38 |
+| noise | all 4 runs | **1.5** |
+| power | fast_hot at 125 C | 3.09 |
+| power | slow_cold at 125 C | 3.49 |
+| power | slow_hot at 125 C | 3.07 |
+| power | typical | 3.64 |
+| power | typical at 125 C | 3.20 |
+| power | all 5 runs | **16.5** |
+| step_down | fast_hot sample 1 | 7.85 |
+| step_down | fast_hot sample 2 | 7.10 |
+| step_down | slow_cold sample 1 | 15.35 |
+| step_down | slow_cold sample 2 | 14.28 |
+| step_down | slow_hot sample 1 | 7.00 |
+| step_down | slow_hot sample 2 | 6.74 |
+| step_down | typical sample 1 | 8.74 |
+| step_down | typical sample 2 | 10.46 |
+| step_down | all 8 runs | **77.5** |
+| step_up | fast_hot sample 1 | 5.75 |
+| step_up | fast_hot sample 2 | 5.57 |
+| step_up | slow_cold sample 1 | 11.43 |
+| step_up | slow_cold sample 2 | 10.34 |
+| step_up | slow_hot sample 1 | 5.26 |
+| step_up | slow_hot sample 2 | 5.68 |
+| step_up | typical sample 1 | 5.90 |
+| step_up | typical sample 2 | 8.26 |
+| step_up | all 8 runs | **58.2** |
+| sweep | fast_hot sample 1 | 3.99 |
+| sweep | fast_hot sample 2 | 4.06 |
+| sweep | slow_cold sample 1 | 4.61 |
+| sweep | slow_cold sample 2 | 4.64 |
+| sweep | slow_hot sample 1 | 3.69 |
+| sweep | slow_hot sample 2 | 3.64 |
+| sweep | typical | 2.79 |
+| sweep | typical sample 1 | 4.37 |
+| sweep | typical sample 2 | 4.45 |
+| sweep | all 9 runs | **36.2** |
+| switch_gate | fast_hot | 0.18 |
+| switch_gate | slow_cold | 0.28 |
+| switch_gate | slow_cold sample 1 | 0.28 |
+| switch_gate | slow_cold sample 2 | 0.29 |
+| switch_gate | slow_hot | 0.17 |
+| switch_gate | slow_hot sample 1 | 0.17 |
+| switch_gate | slow_hot sample 2 | 0.18 |
+| switch_gate | typical | 0.32 |
+| switch_gate | all 8 runs | **1.9** |
+| trim | fast_hot | 3.20 |
+| trim | slow_cold | 3.38 |
+| trim | slow_hot | 3.24 |
+| trim | typical | 3.22 |
+| trim | all 4 runs | **13.0** |
+| wake | fast_hot | 4.40 |
+| wake | slow_cold | 7.74 |
+| wake | slow_hot | 4.57 |
+| wake | typical | 5.23 |
+| wake | all 4 runs | **21.9** |
+
+| planted fault | rerun | CPU (min) |
+|---|---|---|
+| detector_shift_cap | loops/fast_hot | 2.49 |
+| detector_shift_cap | loops/slow_cold | 2.86 |
+| detector_shift_cap | loops/slow_hot | 2.35 |
+| detector_shift_cap | loops/typical | 3.49 |
+| detector_shift_cap | all 4 runs | **11.2** |
+| ladder_unit_length | sweep/typical | 2.54 |
+| ladder_unit_length | all 1 runs | **2.5** |
+| switch_gate_replica_length | switch_gate/fast_hot | 0.16 |
+| switch_gate_replica_length | switch_gate/slow_cold | 0.26 |
+| switch_gate_replica_length | switch_gate/slow_hot | 0.18 |
+| switch_gate_replica_length | switch_gate/typical | 0.28 |
+| switch_gate_replica_length | all 4 runs | **0.9** |
+
+### Where the time goes
+
+- The whole-circuit decks take most of it: step_down 77.5, step_up 58.2,
+  levels_ends 46.9, levels 25.8, wake 21.9 and power 16.5 CPU minutes. For
+  the same number of accepted time points as before (levels_ends at typical
+  29,886 against 29,935), each run now takes 30 to 60 % longer, so the cost
+  is in the devices that switch_gate (about 80 MOS and 158 rppd units, 150
+  of them in the reference leg) and the four trim level shifters add.
+- im3 takes 67.2 CPU minutes in eight runs, against about 15 before, since its
+  deck now holds the bias block and switch_gate at 25 ps steps.
+- model 57.5 (four runs, most of it the whole-macro deck), sweep 36.2 (nine
+  runs), loops 17.0, trim 13.0 and d_handover 6.2.
+- The planted faults rerun 14.6 CPU minutes, 11.2 of them the detector fault's
+  four loops runs.
+
+### Against the budget
+
+The run is 294 CPU minutes over the budget of 180, and 37
+minutes over the 30 minutes of wall time. At this CPU a 2-core machine would
+need about 240 minutes, more than CI's 120, so ci_cpu and ci_wall_time
+stay on the pending list with these figures. The run before the switch-gate
+generator and the narrow switches (commit deb5e30) took 233 CPU minutes and
+41.5 minutes; the ladder fault's eight sweep reruns, about 38 CPU minutes and
+10 minutes of wall time, are now one rerun at the typical corner, but the
+generator in every deck that holds the gain stage cost more than that.
+
+## Earlier runs
+
+The sections below record the runs before the switch-gate generator.
+
+### Benches at the typical corner
 
 CPU time of `signoff sim signoff/mintide.toml BENCH --corner typical`, one
 bench at a time, measured with /usr/bin/time (user seconds) while the detector

@@ -133,20 +133,30 @@ leg's mismatch, since the loop takes out the stack's own. Its 3 sigma is
 f on R0's switch adds the stack's mismatch and that of the bench's own switch
 and resistor.
 
+## In the sign-off
+
+The tables above are from the block's own runs before it joined the macro.
+The sign-off run of `.ci/run` on a clean clone at commit 5279296 holds the
+revision with the power-down fixes below and the plain degeneration drivers
+(schematic): phase margin 61.9 to 71.4 deg over the four corners and 60.8 to
+69.7 deg with two mismatch samples at slow_cold and slow_hot, vsw 1.88 to
+2.36 V over the trim codes, least overdrive 0.32 V at slow_cold, settling
+477 to 744 ns and a droop worth 0.07 to 0.17 dB of gain. The tails now start
+from VSS at enable, which made the settling 60 to 130 ns slower than in the
+tables above. With the plain drivers the droop fell from 0.74 to 2.74 dB to
+0.07 to 0.17 dB, still above 0.05 dB.
+
 ## What is not met
 
 - Overdrive at slow_cold is 0.32 V against 0.4 V, as the sizing rule above
   explains.
-- vsw settles 406 to 633 ns after en rises, against 250 ns. hr itself settles
+- vsw settles 477 to 744 ns after en rises in the sign-off, against 250 ns. hr itself settles
   330 to 417 ns after en in this bench, and the loop's crossover falls to
   0.39 MHz at slow_hot_bcs on code 0000, because the loop gain goes with the
   inverse of the switch's overdrive.
-- The droop at 0000 to 0111 is 145 to 238 mV, 0.74 to 2.74 dB, against
-  0.05 dB. The present degeneration_driver charges 3.9 pF of RC-ladder
-  capacitance from vsw at that step, about 7 pC by estimate against 0.2 pC of
-  gate charge.
-  The limit needs drivers whose edge-shaping capacitance is not charged from
-  vsw.
+- The droop at 0000 to 0111 is worth 0.07 to 0.17 dB of gain in the
+  sign-off, against 0.05 dB. With the RC-ladder drivers it was 0.74 to
+  2.74 dB, since they charged 3.9 pF from vsw at that step.
 - The replica's ratio spreads by 0.052 dB at 3 sigma, just over 0.05 dB.
 
 ## Not run
