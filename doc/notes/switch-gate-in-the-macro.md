@@ -25,7 +25,8 @@ slow_cold corner and mended before the clean-clone run at commit 5279296.
   and one generator, went through long gmin stepping from scratch.
 - Fix: nodesets on vsw, hr and three inner nodes of the generator, a 1 TOhm
   shunt on every node and 400 first iterations. The run at slow_cold then took
-  4.1 CPU minutes and gave 65.7 deg (CMFB) and 59.3 deg (FVF).
+  4.1 CPU minutes in a scratch rerun and 5.35 in the clean-clone run at
+  5279296, where it gave 65.7 deg (CMFB) and 59.3 deg (FVF).
 
 ## Block benches on the bias block
 
