@@ -91,7 +91,12 @@ while code < 8
   ac dec 50 1Meg 3G
   let gdb = db(v(outp)-v(outn))
   meas ac g71 find gdb at=71e6
-  let lim = g71 - 3
+* The -3 dB point is taken against the passband gain, read at 10 MHz, a
+* decade above the input coupling and near each code's peak. The gain at
+* 71 MHz is not the reference: every code is already below its passband
+* there.
+  meas ac gpass find gdb at=10e6
+  let lim = gpass - 3
   meas ac f3 when gdb=lim cross=last
   let gain[code] = g71
   let band[code] = f3/1e6

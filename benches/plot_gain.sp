@@ -70,7 +70,9 @@ while code < 8
   ac dec 50 1Meg 3G
   let gain_db = db(v(outp)-v(outn))
   meas ac g71 find gain_db at=71e6
-  let lim = g71 - 3
+* -3 dB against the passband gain at 10 MHz, as in the gain bench
+  meas ac gpass find gain_db at=10e6
+  let lim = gpass - 3
   meas ac f3 when gain_db=lim cross=last
   let f3_mhz = f3/1e6
   wrdata gain_code$&code gain_db

@@ -161,7 +161,9 @@ let gain_db = db(v(outp) - v(outn))
 let coupling_db = db(v(gp) - v(gn))
 meas ac code{code}_gain_db find gain_db at=71e6
 meas ac code{code}_coupling_db find coupling_db at=71e6
-let edge = code{code}_gain_db - 3
+* -3 dB against the passband gain at 10 MHz, as in the gain bench
+meas ac code{code}_passband_db find gain_db at=10e6
+let edge = code{code}_passband_db - 3
 meas ac f3 when gain_db=edge cross=last
 let code{code}_bw_mhz = f3/1e6
 echo "code{code}_gain_db = $&code{code}_gain_db"
