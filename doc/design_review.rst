@@ -5,9 +5,10 @@ The plan was reviewed against the specification before any circuit work, by
 working concrete cases through it at the worst corner. A second reading later
 added cases C1 to C4, a review of the first whole circuit added F1 to F7,
 the drawn core F8 and F9, its review F10 to F12, the review of the
-model's plan M1 to M5, the review of the landed model Q3, and the review of
-the switch-gate plan P1 to P5. Each row gives the failing case, its
-severity, what was done and the run that covers it.
+model's plan M1 to M5, the review of the landed model Q3, the review of the
+switch-gate plan P1 to P5, and a reading of the bandwidth bench B1. Each row
+gives the failing case, its severity, what was done and the run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +375,9 @@ severity, what was done and the run that covers it.
        ledger of every run's CPU from a clean-clone run. ci_cpu stays
        pending with its figures.
      - clean-clone .ci/run; note on run times
+   * - B1
+     - The gain bench took each code's -3 dB point against its 71 MHz gain,
+       below its passband, so the bandwidth row read high.
+     - major
+     - Reference: the gain at 10 MHz, in the gain, plot and model decks.
+     - bandwidth row

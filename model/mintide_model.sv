@@ -20,7 +20,9 @@ module mintide_model #(
     // Defaults are the typical corner, from the model bench's own block decks
     // (signoff sim signoff/mintide.toml model --corner typical, 2026-12-24,
     // pga_core extracted, every other block from its schematic). A run
-    // replaces them with +figures=FILE, one "name value" a line.
+    // replaces them with +figures=FILE, one "name value" a line. The default
+    // bandwidths are that run's, 3 dB below each code's gain at 71 MHz; the
+    // model bench's decks take them 3 dB below the passband gain at 10 MHz.
     real gain_db [0:7] = '{0.153, 3.162, 6.094, 9.102, 12.269, 15.276, 18.319, 21.323};
     real bandwidth_mhz [0:7] = '{808.5, 802.9, 388.0, 380.5, 229.3, 227.4, 191.4, 190.2};
     real coupling_db [0:7] = '{-0.522, -0.522, -0.540, -0.540, -0.579, -0.579, -0.664, -0.664};

@@ -40,7 +40,7 @@ judged there.
 
 Every figure below comes from the whole sign-off (`signoff run
 signoff/mintide.toml`, signoff 1.6c) that `.ci/run` made on a clean clone on
-2026-12-24 at commit 5279296. In that run pga_core is simulated from its
+2026-12-25 at commit 4491060. In that run pga_core is simulated from its
 extracted layout (layout/extract.tcl) and every other block from its
 schematic, so the view column says "extracted core" for the transistor rows
 that hold the gain stage and "schematic" for the switch_gate bench, which
@@ -66,7 +66,7 @@ on the pending list with their figures. Every planted fault was caught (four of 
 | levels_ends_high (Vpp) | at most 0.56 | 0.444 | slow_cold | 0.396 to 0.444 | extracted core |
 | gain_step_min (dB) | at least 2 | 2.75 | fast_hot | 2.75 to 3.01 | extracted core |
 | gain_step_max (dB) | at most 4 | 3.17 | slow_cold | 2.99 to 3.17 | extracted core |
-| bandwidth (MHz) | at least 140 | 163.7 | slow_hot | 163.7 to 189.0 | extracted core |
+| bandwidth (MHz, 3 dB below each code's passband gain at 10 MHz) | at least 140 | 141.0 | slow_hot | 141.0 to 167.6 | extracted core |
 | input_noise (nV/rtHz) | at most 10 | 7.41 | slow_hot | 5.29 to 7.41 | extracted core |
 | im3_code0 (dBc) | at most -60 | -68.9 | fast_hot | -81.6 to -68.9 | extracted core |
 | im3_code7 (dBc) | at most -60 | -76.8 | slow_hot | -85.2 to -76.8 | extracted core |
@@ -113,16 +113,24 @@ from switch_gate):
 | slow_hot | 2.082 | -0.23, 2.75, 5.68, 8.67, 11.60, 14.58, 17.49, 20.47 |
 | fast_hot | 1.960 | -0.05, 2.96, 5.84, 8.85, 11.69, 14.70, 17.45, 20.45 |
 
+At 71 MHz each code is already 0.28 to 0.84 dB below its passband gain at
+10 MHz (the most on the 21 dB code at slow_hot; same run, extracted core),
+and the -3 dB bandwidth is taken against the passband gain. The bandwidth row holds by 1.0 MHz, on the
+21 dB code at slow_hot. The gain bench at the six crossings of
+benches/crossings.toml, run apart from CI at the same commit, gives 145.0 MHz
+at least (note on corner crossings).
+
 The sweep bench measured a comparator offset sigma of 1.55 to 2.03 mV over its
 eight samples. The stretch row im3_full_code0 is printed as missed and gates
 nothing (note on IM3 at full swing). signoff/pending lists every row that is
 not met yet, with its figures and cause: the output common-mode step at a
 change of the d bits, the switch-gate's overdrive at slow_cold, its settling
 and droop, the trim's reach on code 0 and the gain errors before and after
-a trim, the crossings not yet run again on the narrow switches, and CI's CPU
-and wall time. The datasheet (doc/datasheet.md) gives the macro's figures
-with minimum, typical and maximum, and the design notes in doc/notes/ give
-the figures behind each item and each design failure met so far.
+a trim, the gain of the high codes at the crossings (code 7 up to 0.83 dB
+from nominal), and CI's CPU and wall time. The datasheet (doc/datasheet.md)
+gives the macro's figures with minimum, typical and maximum, and the design
+notes in doc/notes/ give the figures behind each item and each design
+failure met so far.
 
 ## Tools
 

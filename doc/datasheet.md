@@ -102,7 +102,7 @@ edges from the first one after PD falls:
 
 READY therefore rises 26 to 27 CLK periods after PD falls, 813 to 844 ns at
 32 MHz. The wake bench measured 827.3 ns at most over the four corners
-(sign-off run at commit 5279296, extracted core).
+(sign-off run at commit 4491060, extracted core).
 
 GAIN is one register in the CLK domain. It holds 0000 until the first edge
 after READY rises. From then on it loads the comparator code on a rising
@@ -141,7 +141,7 @@ sign-off corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C;
 slow_hot: ss, 3.0 V, 125 C; fast_hot: ff, 3.6 V, 125 C, with the passives
 at their worst or best case to match), and over two fixed-seed mismatch
 samples where the row has them. Every figure is from the sign-off run of
-`.ci/run` on a clean clone at commit 5279296, 2026-12-24. In that run
+`.ci/run` on a clean clone at commit 4491060, 2026-12-25. In that run
 pga_core is simulated from its extracted layout and every other block from
 its schematic (view "extracted core"); the model rows run the real-number
 model on figures that its own block decks gave at the same corner, and the
@@ -160,7 +160,7 @@ TRIM 1000. Where a row has two samples, the typical column gives both.
 | settled output, largest (Vpp) | the same | 0.396 | 0.417 | 0.444 | at most 0.56 Vpp | extracted core |
 | gain step, least (dB) | adjacent codes at 71 MHz | 2.75 | 3.01 | 3.01 | at least 2 dB | extracted core |
 | gain step, largest (dB) | the same | 2.99 | 3.04 | 3.17 | at most 4 dB | extracted core |
-| -3 dB bandwidth (MHz) | lowest over the eight codes | 163.7 | 187.1 | 189.0 | at least 140 MHz | extracted core |
+| -3 dB bandwidth (MHz) | lowest over the eight codes, 3 dB below each code's passband gain at 10 MHz | 141.0 | 167.6 | 167.6 | at least 140 MHz | extracted core |
 | input noise density (nV/rtHz) | 71 MHz, 21 dB code, source resistors noiseless | 5.29 | 5.96 | 7.41 | at most 10 nV/rtHz | extracted core |
 | IM3, 0 dB code (dBc) | tones at 70 and 71 MHz, 0.2 Vpp composite output | -81.6 | -74.1 | -68.9 | at most -60 dBc | extracted core |
 | IM3, 21 dB code (dBc) | the same | -85.2 | -85.2 | -76.8 | at most -60 dBc | extracted core |
@@ -196,6 +196,13 @@ TRIM 1000. Where a row has two samples, the typical column gives both.
 | gain monotonic over the trim (1 = yes) | codes 0 and 7 | 1 | 1 | 1 | at least 1 1 = yes | extracted core |
 | gain error of any code after a trim at 27 C and 3.3 V (dB) | -40 to 125 C, 3.0 to 3.6 V | 0.87 | 0.90 | 0.92 | at most 0.25 dB | extracted core |
 
+The gain at 71 MHz is 0.28 to 0.84 dB below each code's passband gain at
+10 MHz, the most on the 21 dB code at slow_hot, where the bandwidth row
+holds by 1.0 MHz (gain bench, same run, extracted core). Outside CI, the
+gain bench at the six crossings of benches/crossings.toml at the same commit
+gives 145.0 MHz at least and gain steps of 2.75 to 3.22 dB (extracted core;
+note on corner crossings).
+
 ## Output common mode at a code change
 
 A change of the gain code moves the output common mode for a short time,
@@ -210,7 +217,7 @@ common-mode loop follows.
 
 | code change | one-period average of the output common mode | run |
 |---|---|---|
-| code 0 to 6 (d switches closing), four corners | 11 to 29 mV | d_handover bench of the sign-off run at commit 5279296, extracted pga_core |
+| code 0 to 6 (d switches closing), four corners | 11 to 29 mV | d_handover bench of the sign-off run at commit 4491060, extracted pga_core |
 | code 6 to 0 (d switches opening), four corners | 13 to 39 mV | the same |
 
 The project's rows hold this step to 10 mV. It is not met, and stands on the
@@ -222,7 +229,7 @@ TRIM[3:0] picks one of sixteen taps of the switch-gate generator's reference
 leg, which sets f, the ratio of every degeneration switch's on-resistance to
 its branch's rppd. The gain falls as the code rises. Shift of the gain from
 TRIM 1000 at typical, in dB (trim bench of the sign-off run at commit
-5279296, extracted core, the switch-gate generator and drivers from their
+4491060, extracted core, the switch-gate generator and drivers from their
 schematics):
 
 | TRIM | 0000 | 0010 | 0100 | 0110 | 1000 | 1010 | 1100 | 1110 | 1111 |
@@ -282,7 +289,7 @@ its narrow switches), 103.2 by 467.4 um.
 
 The table sets Mintide beside the design of Alegre, Calvo and Celma (Table 1
 of their paper). Their figures are simulated in 0.35 um CMOS (Section III).
-Ours come from the sign-off run at commit 5279296, extracted core, as worst
+Ours come from the sign-off run at commit 4491060, extracted core, as worst
 figures over typical, slow_cold, slow_hot and fast_hot unless the row says
 otherwise.
 
@@ -291,7 +298,7 @@ otherwise.
 | technology | 0.35 um CMOS | IHP SG13G2, sg13_hv MOS |
 | supply | 1.8 V | 3.0 to 3.6 V, logic 1.08 to 1.32 V |
 | output | 400 mVpp differential | 0.4 Vpp differential, 0.344 to 0.444 Vpp settled over the step and level benches |
-| bandwidth | 100 MHz | 163.7 MHz at the worst code and corner |
+| -3 dB bandwidth, 150 fF loads | 100 MHz | 141.0 MHz at the worst code and corner, 167.6 MHz at typical |
 | gain range | 0 to 21 dB (+/-3 dB) | 0 to 21 dB, steps of 2.75 to 3.17 dB |
 | settling time | 0.25 us | output within 0.28 to 0.56 Vpp from 400 ns after a 21 dB rise and 2 us after a 21 dB fall |
 | distortion (IM3, 71 MHz) | below -60 dB | -68.9 dBc at 0.2 Vpp, -56.8 dBc at 0.4 Vpp (0 dB code, fast_hot) |
@@ -302,7 +309,9 @@ Notes on the comparison:
 
 - Mintide runs from about twice the supply and draws about five times the
   power of the published design (7.60 mW against 1.6 mW, Section III),
-  with 1.6 times its bandwidth at the worst corner.
+  with 1.4 times its -3 dB bandwidth at the worst code and corner. Both
+  are taken against the passband gain with 150 fF on each output; theirs is
+  a simulation for which the paper names no corner (Section III).
 - Our noise figure is the input-referred noise on the highest gain code, and
   theirs is the in-band noise at 0 dB, so the two do not compare directly.
   The 0 dB code was not simulated for noise.
@@ -333,9 +342,11 @@ it prints as missed.
 - The untrimmed gain of codes 6 and 7 is up to 0.78 dB from nominal
   against 0.5 dB, the trim reaches code 0 weakly, and a trim at 27 C leaves
   0.87 to 0.92 dB over temperature and supply (section above).
-- The crossings outside the four corners (ss, -40 C, 3.6 V and the others of
-  make crossings) were last run on the gain stage with wide switches, and
-  not again on the narrow ones.
+- At the crossings outside the four corners only the gain bench has run on
+  the narrow switches: code 7 is 0.83 dB above 21 dB at ss, -40 C, 3.6 V
+  and 0.64 dB below it at ff, 125 C, 3.0 V with best-case passives. The
+  other benches of make crossings last ran on the gain stage with wide
+  switches.
 - IM3 at 0.4 Vpp on the 0 dB code is -56.8 dBc at fast_hot, a stretch row
   (note on IM3 at full swing).
 - The sequencer has no LVS, because the flow's LVS fails as installed. It
@@ -350,5 +361,5 @@ it prints as missed.
   threshold budget).
 - Noise is from .noise on the small-signal circuit, because ngspice has no
   periodic noise analysis; the clocked parts add none in it.
-- CI's own cost, 474 CPU minutes and 66.6 minutes of wall time on 8 cores
+- CI's own cost, 413 CPU minutes and 61.2 minutes of wall time on 8 cores
   for this run, is over its budget of 180 and 30 (note on run times).

@@ -44,7 +44,7 @@ other benches ran without mismatch.
 | levels_ends_high (Vpp) | at most 0.56 | 0.432 | slow_cold_high | 0.388 to 0.432 |
 | gain_step_min (dB) | at least 2 | 2.71 | fast_hot_wcs | 2.71 to 3.01 |
 | gain_step_max (dB) | at most 4 | 3.23 | slow_cold_bcs | 3.02 to 3.23 |
-| bandwidth (MHz) | at least 140 | 167.5 | fast_hot_wcs | 167.5 to 207.7 |
+| bandwidth, 3 dB below the 71 MHz gain (MHz) | at least 140 | 167.5 | fast_hot_wcs | 167.5 to 207.7 |
 | input_noise (nV/rtHz) | at most 10 | 7.33 | fast_hot_wcs | 5.03 to 7.33 |
 | cmfb_phase_margin (deg) | at least 45 | 65.5 | slow_cold_high | 65.5 to 73.9 |
 | fvf_phase_margin (deg) | at least 45 | 53.2 | slow_cold_bcs | 53.2 to 58.3 |
@@ -92,7 +92,7 @@ One change was tried on a scratch copy of commit 0be68b0 (not committed): XPCP a
 `signoff sim benches/crossings.toml gain --schematic --corner
 slow_cold,slow_cold_high,fast_hot,fast_hot_low`:
 
-| code 7 (dB) | ss, -40 C, 3.0 V | ss, -40 C, 3.6 V | ff, 125 C, 3.6 V | ff, 125 C, 3.0 V | least bandwidth (MHz) |
+| code 7 (dB) | ss, -40 C, 3.0 V | ss, -40 C, 3.6 V | ff, 125 C, 3.6 V | ff, 125 C, 3.0 V | least bandwidth, 3 dB below the 71 MHz gain (MHz) |
 |---|---|---|---|---|---|
 | CM sources 80/0.5 um | 21.469 | 21.593 | 20.855 | 20.727 | 203.2 |
 | CM sources 160/1 um | 21.489 | 21.555 | 20.834 | 20.753 | 191.5 |
@@ -140,6 +140,36 @@ budgets rather than of a row:
 - The detector's scale moves with the crossing: at 36 mVpp it reads 72.7 mV
   at fast_hot_low and 83.3 mV at slow_cold_high against its nominal 76.4 mV.
   This goes into the threshold budget (note on the threshold budget).
+
+## Gain bench on the narrow switches
+
+The tables above are of the gain stage with wide switches gated from VDD.
+On the present gain stage (narrow switches on vsw from switch_gate at TRIM
+1000, bias lines from the bias block) only the gain bench has run at the
+crossings, on 2026-12-25 at commit 4491060, extracted core:
+
+    signoff sim benches/crossings.toml gain -j 1 --corner \
+        slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs,slow_cold_high_bcs
+
+Gain at 71 MHz from the source, in dB; the bandwidth is the lowest code's,
+3 dB below its passband gain at 10 MHz:
+
+| crossing | vsw (V) | codes 0 to 7 (dB) | step min / max (dB) | bandwidth (MHz) |
+|---|---|---|---|---|
+| slow_cold_high | 1.774 | 0.37 / 3.38 / 6.53 / 9.54 / 12.66 / 15.67 / 18.82 / 21.83 | 3.01 / 3.15 | 169.3 |
+| fast_hot_low | 1.954 | -0.12 / 2.88 / 5.77 / 8.77 / 11.61 / 14.62 / 17.36 / 20.36 | 2.75 / 3.00 | 152.9 |
+| slow_cold_bcs | 1.837 | 0.17 / 3.18 / 6.40 / 9.42 / 12.54 / 15.55 / 18.63 / 21.64 | 3.01 / 3.22 | 187.7 |
+| slow_hot_bcs | 2.259 | -0.25 / 2.75 / 5.72 / 8.73 / 11.62 / 14.63 / 17.40 / 20.40 | 2.78 / 3.00 | 149.4 |
+| fast_hot_wcs | 1.805 | 0.08 / 3.09 / 5.90 / 8.90 / 11.76 / 14.76 / 17.61 / 20.62 | 2.81 / 3.01 | 145.0 |
+| slow_cold_high_bcs | 1.841 | 0.20 / 3.22 / 6.42 / 9.44 / 12.55 / 15.56 / 18.65 / 21.66 | 3.01 / 3.21 | 190.0 |
+
+The gain steps (2.75 to 3.22 dB) and the bandwidth (145.0 MHz at least) meet
+their rows at every crossing; the least bandwidth over the corners and the
+crossings is slow_hot's 141.0 MHz (sign-off run at the same commit). Code 7
+is 0.83 dB above 21 dB at slow_cold_high and 0.64 dB below it at
+fast_hot_low, so five of the six crossings leave a code more than 0.5 dB
+from its nominal gain, as the four corners do at TRIM 1000
+(untrimmed_gain_error on the pending list).
 
 ## Power-down operating point
 

@@ -63,7 +63,8 @@ yp, cms, vcp, tail and oa).
 
 Without pre_layout=0 the kit's models add their own estimate of the gate
 overlap and fringe capacitance, which the extraction already holds. The
-lowest code's bandwidth at slow_hot fell from 162.3 MHz (sign-off's
+lowest code's bandwidth at slow_hot, 3 dB below its 71 MHz gain, fell from
+162.3 MHz (sign-off's
 extraction) to 147.6 MHz, and the 21 dB code from 20.52 to 20.16 dB. The
 same happened with the fingers unmerged (147.5 MHz), which showed that
 merging was not the cause.
@@ -73,7 +74,7 @@ merging was not the cause.
 gain bench at slow_hot (`signoff sim signoff/mintide.toml gain --corner
 slow_hot`):
 
-| netlist | code 0 | code 1 | code 6 | code 7 (dB) | lowest-code bandwidth (MHz) |
+| netlist | code 0 | code 1 | code 6 | code 7 (dB) | lowest-code bandwidth, 3 dB below the 71 MHz gain (MHz) |
 |---|---|---|---|---|---|
 | sign-off's extraction | -0.040 | 2.940 | 17.543 | 20.518 | 162.3 |
 | layout/extract.tcl | -0.112 | 2.868 | 17.581 | 20.556 | 164.7 |

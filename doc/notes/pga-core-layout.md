@@ -95,7 +95,8 @@ time on the shared 8-core machine. `signoff` gives the cell an area of
 
 The bandwidth row on the extracted netlist (`signoff run
 signoff/pga_core.toml`, limit at least 140 MHz), with the degeneration halves
-re-set on the extracted netlist:
+re-set on the extracted netlist, and each code's bandwidth taken 3 dB below
+its gain at 71 MHz, not below its passband gain:
 
 | Corner | bw_min (MHz) |
 |---|---|
@@ -110,7 +111,7 @@ command with the noise bench, since signoff/mintide.toml now gives pga_core its
 layout key. The schematic rows come from the gain command with `--schematic`
 and the same halves. Gains are at 71 MHz, code 0 to code 7, in dB.
 
-| Netlist | Corner | Gain, codes 0 to 7 (dB) | bw_min (MHz) | step min / max (dB) | input noise (nV/rtHz) |
+| Netlist | Corner | Gain, codes 0 to 7 (dB) | bw_min, 3 dB below the 71 MHz gain (MHz) | step min / max (dB) | input noise (nV/rtHz) |
 |---|---|---|---|---|---|
 | extracted | typical | 0.15 / 3.16 / 6.03 / 9.04 / 12.19 / 15.20 / 18.23 / 21.24 | 185.3 | 2.87 / 3.15 | 5.94 |
 | extracted | slow_cold | 0.35 / 3.35 / 6.08 / 9.09 / 12.25 / 15.25 / 18.40 / 21.40 | 187.9 | 2.73 / 3.16 | 5.41 |
@@ -144,7 +145,8 @@ finger its own instance. Since then the sign-off simulates
 build/pex/pga_core.spice from layout/extract.tcl instead, with the fingers
 merged and coupling under 0.5 fF left out (note on the run time of the
 extracted core). In the whole sign-off of 2026-12-23 at commit 0a80db6 it
-gives a lowest-code bandwidth of 164.7 MHz at slow_hot (162.3 MHz above),
+gives a lowest-code bandwidth, 3 dB below the 71 MHz gain, of 164.7 MHz at
+slow_hot (162.3 MHz above),
 gain steps of 2.75 to 3.18 dB and 7.34 nV/rtHz at slow_hot; the README
 gives the codes at each corner. The layout script labels every inner net as
 well as the ports, so that this netlist keeps the schematic's net names.
@@ -174,6 +176,7 @@ gds=build/gds/pga_core.gds -rd png=doc/pga_core_layout.png`.
   first EXTBlock step grew the resistors' GatPoly, but Magic writes only the
   two heads on GatPoly and the body on PolyRes alone. layout/extblock.py now
   grows the union of PolyRes and the heads by 0.18 um (Rppd.d).
-- The first extraction met the bandwidth row by 0.6 MHz at slow_hot. The note
+- The first extraction met the bandwidth row by 0.6 MHz at slow_hot, with
+  the bandwidth taken 3 dB below the 71 MHz gain. The note
   on the bandwidth lost to the wiring of the FVF nodes gives the cause and the
   fix.

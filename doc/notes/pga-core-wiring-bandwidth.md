@@ -1,10 +1,12 @@
 # Bandwidth lost to the wiring of the FVF nodes
 
 The first extracted layout of pga_core met the bandwidth row (at least
-140 MHz) by 0.6 MHz. `signoff run signoff/pga_core.toml` gave 163.3 MHz at
-typical, 175.8 MHz at slow_cold, 140.6 MHz at slow_hot and 144.5 MHz at
-fast_hot. The schematic gave 217.7 MHz at typical with its 20 fF wire loads,
-and 231.4 MHz at typical and 200.5 MHz at slow_hot without them (`signoff sim
+140 MHz) by 0.6 MHz. Every bandwidth in this note is the lowest code's,
+taken 3 dB below that code's gain at 71 MHz, not below its passband gain.
+`signoff run signoff/pga_core.toml` gave 163.3 MHz at typical, 175.8 MHz at
+slow_cold, 140.6 MHz at slow_hot and 144.5 MHz at fast_hot. The schematic
+gave 217.7 MHz at typical with its 20 fF wire loads, and 231.4 MHz at
+typical and 200.5 MHz at slow_hot without them (`signoff sim
 signoff/mintide.toml gain`).
 
 ## Cause

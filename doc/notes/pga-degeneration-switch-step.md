@@ -131,13 +131,14 @@ by 62 mV at most, k included, and stayed within 9 mV of its level from
 same change at 1471.4 ns gave 262 mV.
 
 The gain bench drives the switch gates of pga_core from sources, so it does
-not see the driver and its figures cannot change (steps 2.75 to 3.18 dB, least
-bandwidth 165 MHz over the four corners). k_handover at typical gives 11.2 mV
-(k up) and 7.1 mV (k down), with switch_driver as before. powerdown_op at
-slow_cold, slow_cold_high, slow_cold_high_bcs, typical and fast_hot found the
-operating point without ngspice's transient fallback. The wake bench at
-slow_cold and typical gives 6.4 mV and 2.4 mV at READY, with READY 827 ns
-after the release, because the code stays 0000 through the wake-up.
+not see the driver and its figures cannot change (steps 2.75 to 3.18 dB,
+least bandwidth 165 MHz over the four corners, 3 dB below the 71 MHz gain).
+k_handover at typical gives 11.2 mV (k up) and 7.1 mV (k down), with
+switch_driver as before. powerdown_op at slow_cold, slow_cold_high,
+slow_cold_high_bcs, typical and fast_hot found the operating point without
+ngspice's transient fallback. The wake bench at slow_cold and typical gives
+6.4 mV and 2.4 mV at READY, with READY 827 ns after the release, because the
+code stays 0000 through the wake-up.
 
 ## Open
 

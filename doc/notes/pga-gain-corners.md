@@ -81,7 +81,7 @@ Gain in dB at 71 MHz, before the fix (`signoff sim signoff/mintide.toml gain
 --corner X` for the four corners and `signoff sim benches/crossings.toml gain
 --corner X` for the crossings, schematic):
 
-| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz |
+| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz, 3 dB below the 71 MHz gain |
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 0.08 | 3.00 | 6.05 | 8.97 | 12.05 | 14.98 | 18.11 | 21.03 | 218 |
 | slow_cold | 0.30 | 3.23 | 6.29 | 9.21 | 12.35 | 15.28 | 18.55 | 21.48 | 221 |
@@ -96,7 +96,7 @@ Gain in dB at 71 MHz, before the fix (`signoff sim signoff/mintide.toml gain
 After the fix, from the same commands (schematic, with the halves set on the
 schematic):
 
-| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz |
+| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz, 3 dB below the 71 MHz gain |
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 0.12 | 3.12 | 6.17 | 9.17 | 12.19 | 15.19 | 18.21 | 21.21 | 204 |
 | slow_cold | 0.17 | 3.15 | 6.17 | 9.16 | 12.21 | 15.20 | 18.32 | 21.30 | 202 |
@@ -120,7 +120,7 @@ Other figures of the gain stage after the fix, at the four corners
 |--------|---------|-----------|----------|----------|
 | step_min_db | 3.00 | 2.98 | 2.93 | 2.78 |
 | step_max_db | 3.06 | 3.12 | 2.98 | 3.01 |
-| bw_min_mhz | 204 | 202 | 179 | 195 |
+| bw_min_mhz, 3 dB below the 71 MHz gain | 204 | 202 | 179 | 195 |
 | noise input_nv | 6.12 | 5.52 | 7.57 | 7.13 |
 | im3 code0_dbc | -73.7 | -81.4 | -78.3 | -68.6 |
 | im3 code7_dbc | -85.8 | -80.8 | -74.6 | -83.1 |
@@ -158,7 +158,7 @@ typical,slow_cold,slow_hot,fast_hot -j 2` and `signoff sim
 benches/crossings.toml gain --corner
 slow_cold_high,fast_hot_low,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs -j 2`:
 
-| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz | step min / max dB |
+| Corner | 0 dB | 3 dB | 6 dB | 9 dB | 12 dB | 15 dB | 18 dB | 21 dB | bw_min MHz, 3 dB below the 71 MHz gain | step min / max dB |
 |---|---|---|---|---|---|---|---|---|---|---|
 | typical | 0.15 | 3.16 | 6.03 | 9.04 | 12.19 | 15.20 | 18.23 | 21.24 | 185.3 | 2.87 / 3.15 |
 | slow_cold | 0.35 | 3.35 | 6.08 | 9.09 | 12.25 | 15.25 | 18.40 | 21.40 | 187.9 | 2.73 / 3.16 |

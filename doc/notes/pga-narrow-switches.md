@@ -32,7 +32,7 @@ typical,slow_cold,slow_hot,fast_hot -j 3` on the extracted layout, so that the
 middle of each code's spread over the four corners lies within 0.02 dB of its
 nominal gain. Gain in dB at 71 MHz from the source (extracted core):
 
-| Corner | vsw (V) | 0 | 3 | 6 | 9 | 12 | 15 | 18 | 21 | bw_min (MHz) | step min / max (dB) |
+| Corner | vsw (V) | 0 | 3 | 6 | 9 | 12 | 15 | 18 | 21 | bw_min, 3 dB below the 71 MHz gain (MHz) | step min / max (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | typical | 1.769 | 0.11 | 3.11 | 6.11 | 9.12 | 12.12 | 15.13 | 18.15 | 21.16 | 187.5 | 3.00 / 3.02 |
 | slow_cold | 1.706 | 0.22 | 3.23 | 6.29 | 9.29 | 12.38 | 15.39 | 18.52 | 21.52 | 189.8 | 3.00 / 3.13 |
@@ -111,7 +111,8 @@ gains within 1e-6 dB with no fallback.
 
 With the bias block in place of the ideal 10 uA sources on pga_core and
 input_bias (a scratch copy of each deck, same corners), every code's gain
-moves by 0.04 dB or less, the least bandwidth falls by 1.4 to 1.7 MHz and the
+moves by 0.04 dB or less, the least bandwidth (3 dB below the 71 MHz gain)
+falls by 1.4 to 1.7 MHz and the
 noise of code 7 rises by 0.02 nV/rtHz or less. The IM3 deck was not run with
 the ideal sources.
 

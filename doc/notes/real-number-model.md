@@ -15,7 +15,7 @@ the sequencer's RTL, which it instantiates unchanged. Each 1 ns step it forms:
   that h0 to h2 select, as the reference multiplexer does;
 - the output amplitude as the source EMF times the code's gain at 71 MHz
   (`gain_db`), following a change of code through the code's own -3 dB pole
-  (`bandwidth_mhz`).
+  (`bandwidth_mhz`, 3 dB below the code's passband gain at 10 MHz).
 
 The 21 dB code's input noise (`input_noise_nv`) is carried as a figure for
 the datasheet and adds nothing to the amplitude. The defaults in the source
@@ -31,7 +31,7 @@ operating point that needs the transient fallback fails the bench.
 
 | deck | what it gives | cells |
 |---|---|---|
-| small_signal | .ac of every code from the source: gain at 71 MHz, -3 dB bandwidth, amplitude at gp and gn; .noise of the 21 dB code | input_bias, pga_core (extracted), detector |
+| small_signal | .ac of every code from the source: gain at 71 MHz, -3 dB bandwidth against the gain at 10 MHz, amplitude at gp and gn; .noise of the 21 dB code | input_bias, pga_core (extracted), detector |
 | detector | one transient of 6.0 us: the held voltage at eleven levels from 30 to 450 mVpp, and the hold and filter time constants from a 36 to 400 mVpp step and a 400 to 30 mVpp step | input_bias, detector |
 | ladder | the seven taps from the 1.2 V reference, by .op | ladder |
 | comparators | trips up and down across each tap at 4 mV/us, one instance a tap for the model bench and four for the sweep bench, and the delay for a 10 mV step | comparator |

@@ -5,6 +5,20 @@ CI's budget for the whole `.ci/run` on a clean clone is 180 CPU minutes and
 within CI's 120 minutes. The figures below were measured on the 8-core
 machine that CI runs on, with one ngspice thread a run.
 
+## Clean-clone run at 4491060
+
+`.ci/run` on a clean clone at commit 4491060 (2026-12-25, empty HOME) took
+61.2 min of wall time and 412.9 CPU minutes, as .ci/run printed them;
+pga_core.toml ended SIGNOFF PASS and mintide.toml SIGNOFF OPEN, with the
+same benches, corners, samples and faults as the run at 5279296 below and
+the same figures but for the bandwidth. It was not run alone: the gain bench
+at the six crossings (one ngspice at a time, 2.5 CPU minutes) ran beside it
+for three minutes in another folder. No per-run ledger was taken, so the
+60 CPU minutes less than the run at 5279296 are not broken down here; that
+run's ngspice processes went through the timing wrapper described below.
+At 412.9 CPU minutes a 2-core machine would need about 210 minutes, more
+than CI's 120.
+
 ## Ledger of the clean-clone run at 5279296
 
 `.ci/run` on a clean clone at commit 5279296 (2026-12-24, empty HOME, run
