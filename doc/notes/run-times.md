@@ -19,6 +19,13 @@ run's ngspice processes went through the timing wrapper described below.
 At 412.9 CPU minutes a 2-core machine would need about 210 minutes, more
 than CI's 120.
 
+The same `.ci/run` on a clean clone of the next commit, cb0f68d (documents,
+pending reasons and a comment in the model changed), run alone, took 51.6
+min of wall time and 364.5 CPU minutes, with the same verdicts and the same
+figures to five digits. The same work thus varies by about 12 % in CPU and
+16 % in wall time from run to run on this machine; at 364.5 CPU minutes a
+2-core machine would still need about 180 minutes.
+
 ## Ledger of the clean-clone run at 5279296
 
 `.ci/run` on a clean clone at commit 5279296 (2026-12-24, empty HOME, run
