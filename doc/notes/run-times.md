@@ -22,7 +22,8 @@ than CI's 120.
 The same `.ci/run` on a clean clone of the next commit, cb0f68d (documents,
 pending reasons and a comment in the model changed), run alone, took 51.6
 min of wall time and 364.5 CPU minutes, with the same verdicts and the same
-figures to five digits. The same work thus varies by about 12 % in CPU and
+figures to four digits (one, levels_ends_high at fast_hot, moved in its
+fifth). The same work thus varies by about 12 % in CPU and
 16 % in wall time from run to run on this machine; at 364.5 CPU minutes a
 2-core machine would still need about 180 minutes.
 
