@@ -27,6 +27,16 @@ fifth). The same work thus varies by about 12 % in CPU and
 16 % in wall time from run to run on this machine; at 364.5 CPU minutes a
 2-core machine would still need about 180 minutes.
 
+The last clean-clone run, of commit 31c4b47 (one note added since cb0f68d),
+was cloned beside the project's shared folder as CI's own clone is, so the
+sign-off also compared the locked limits (lock PASS in both configurations).
+Run alone with an empty HOME, it took 54.4 min of wall time and 363.7 CPU
+minutes (361.8 user and 1.9 system), with pga_core.toml SIGNOFF PASS,
+mintide.toml SIGNOFF OPEN and the same figures to four digits. That is
+still 184 CPU minutes and 24 minutes of wall time over the budget, and
+about 180 minutes on a 2-core machine against CI's 120, so ci_cpu and
+ci_wall_time stay on the pending list.
+
 ## Ledger of the clean-clone run at 5279296
 
 `.ci/run` on a clean clone at commit 5279296 (2026-12-24, empty HOME, run
